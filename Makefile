@@ -1,0 +1,59 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/vanflash.toml
+CELLS := ladder comparator trim_array sr_latch trim_mux clock_tree
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+COSIM := build/cosim/trim_search_cosim.so
+RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
+SEQUENCES := tests/cases/staircase.spice tests/cases/conversion.spice
+
+.PHONY: all build netlists cosim conversion test unit signoff kickback conversion-ss-cold clean
+
+all: build conversion
+
+build: netlists cosim
+
+netlists: $(NETLISTS)
+
+cosim: $(COSIM)
+
+# xschem can exit 1 with no netlist when HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# vlnggen names its library after a .v source and finds none here, so it writes .so;
+# the port order of the generated headers is the order of the d_cosim vectors in the benches
+$(COSIM): $(RTL)
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- --timescale 1ns/1ps --top-module trim_search_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
+	mv $(@D)/.so $@ || { tail -20 $(@D)/vlnggen.log; exit 1; }
+	printf '%s\n' control fuse_low fuse_middle fuse_high | cmp - <(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' $(@D)/_obj_dir/inputs.h)
+	printf '%s\n' status code_low code_middle code_high | cmp - <(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' $(@D)/_obj_dir/outputs.h)
+
+# the whole quantizer converting at the typical corner
+conversion: build
+	signoff sim $(CONFIG) conversion --corner tt
+
+test: unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: build
+	@echo "open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	signoff run $(CONFIG)
+
+# kickback: slices 1, 8 and 15 of the whole quantizer after trim, in normal mode
+kickback: build
+	signoff sim $(CONFIG) kickback --corner tt
+
+# input settling at the slow corner, run by hand
+conversion-ss-cold: build
+	signoff sim $(CONFIG) conversion --corner ss_cold
+
+clean:
+	rm -rf build

@@ -1,0 +1,272 @@
+vanflash delay: clock pin to code at 10 mV overdrive beyond each slice's own threshold, slices 1, 8 and 15
+.include ../spice/slice.spice
+.param vdd=1.2 period=2n code_sign=0 code_mag=0
+* a 1 mV bisection needs the tighter tolerance: reltol 1e-3 moved thresholds by 0.8 mV
+.option reltol=1e-4
+vsupply vdd 0 {vdd}
+.include references.spice
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
+
+vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p {period / 2 - 50p} {period})
+rclock clock_source clk 100
+xclock clk clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10 clk11 clk12 clk13 clk14 clk15
++ clkb1 clkb2 clkb3 clkb4 clkb5 clkb6 clkb7 clkb8 clkb9 clkb10 clkb11 clkb12 clkb13 clkb14 clkb15 vdd 0 clock_tree
+
+* the slices not measured still load the clock tree; their inputs are 40 mV apart so that
+* they decide at once and cost little time
+.subckt clock_load clk clkb vdd
+xcomparator high low mid mid clk clkb dip din outp outn vdd 0 comparator
+vhigh high 0 0.72
+vlow low 0 0.68
+vmid mid 0 0.7
+.ends clock_load
+xrest2 clk2 clkb2 vdd clock_load
+xrest3 clk3 clkb3 vdd clock_load
+xrest4 clk4 clkb4 vdd clock_load
+xrest5 clk5 clkb5 vdd clock_load
+xrest6 clk6 clkb6 vdd clock_load
+xrest7 clk7 clkb7 vdd clock_load
+xrest9 clk9 clkb9 vdd clock_load
+xrest10 clk10 clkb10 vdd clock_load
+xrest11 clk11 clkb11 vdd clock_load
+xrest12 clk12 clkb12 vdd clock_load
+xrest13 clk13 clkb13 vdd clock_load
+xrest14 clk14 clkb14 vdd clock_load
+
+vtrim_en trim_en 0 0
+vsign sign 0 {code_sign * vdd}
+vmag mag 0 {code_mag * vdd}
+
+* one measured slice with its own inputs through 100 ohm, its mux and its DAC gate loads
+.subckt measured inp_source inn_source tapp tapn clk clkb sign mag trim_en d db vdd
+rinp inp_source vinp 100
+rinn inn_source vinn 100
+xwire_vinp vinp 0 cparasitic C=25f
+xwire_vinn vinn 0 cparasitic C=25f
+xmux vinp vinn tapp tapn trim_en inp inn vdd 0 trim_mux
+xslice inp inn tapp tapn clk clkb sign mag mag mag mag trim_en d db vdd 0 slice
+xload_d 0 d 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xload_db 0 db 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xwire_d d 0 cparasitic C=15f
+xwire_db db 0 cparasitic C=15f
+.ends measured
+
+vinp1 inp1 0 0.56
+vinn1 inn1 0 0.84
+xs1 inp1 inn1 t1 t15 clk1 clkb1 sign mag trim_en d1 db1 vdd measured
+vinp8 inp8 0 0.7
+vinn8 inn8 0 0.7
+xs8 inp8 inn8 t8 t8 clk8 clkb8 sign mag trim_en d8 db8 vdd measured
+vinp15 inp15 0 0.84
+vinn15 inn15 0 0.56
+xs15 inp15 inn15 t15 t1 clk15 clkb15 sign mag trim_en d15 db15 vdd measured
+
+.control
+* thresholds are bisected at each code first, one decision a cycle, so the overdrive is
+* 10 mV from the slice's own threshold and not from the ideal one
+let slices = vector(3)
+let slices[0] = 1
+let slices[1] = 8
+let slices[2] = 15
+let offset = 1.475n
+let overdrive = 10m
+let half_window = 8m
+let resolution = 1m
+echo "# event slice code time_s threshold_v" > schedule.txt
+
+foreach clock_period 2n 1.4286n
+  destroy all
+  alterparam period = $clock_period
+  alterparam code_sign = 0
+  alterparam code_mag = 0
+  reset
+  save v(vdd) v(clk) v(d1) v(db1) v(d8) v(db8) v(d15) v(db15)
+  let period = $clock_period
+  let pause = 1.025n + offset
+  let pause_index = 0
+  stop when time > $&pause
+  tran 5p 400n 0 200p
+  let supply = v(vdd)[length(v(vdd)) - 1]
+
+  * all three codes at 500 MHz, code zero alone at 700 MHz
+  let codes = vector(3)
+  let codes[0] = 0
+  let codes[1] = 15
+  let codes[2] = -15
+  let code_count = 1
+  if period gt 1.9n
+    let code_count = 3
+  end
+  let code_index = 0
+  while code_index lt code_count
+    let code = codes[code_index]
+    let vsign = (code gt 0) * supply
+    let vmag = (code ne 0) * supply
+    alter vsign dc = $&vsign
+    alter vmag dc = $&vmag
+
+    * bisection of the three slices together
+    let low = vector(3)
+    let high = vector(3)
+    let low_known = vector(3) * 0
+    let high_known = vector(3) * 0
+    let span = vector(3)
+    let widenings = vector(3) * 0
+    let index = 0
+    while index lt 3
+      let expected = (slices[index] - 8) * 40m + code * 2m
+      let low[index] = expected - half_window
+      let high[index] = expected + half_window
+      let span[index] = 2 * half_window
+      let index = index + 1
+    end
+    let probe = vector(3)
+    let steps = 0
+    let searching = 1
+    while searching gt 0
+      let index = 0
+      while index lt 3
+        let probe[index] = (low[index] + high[index]) / 2
+        if low_known[index] eq 0
+          let probe[index] = low[index]
+        else
+          if high_known[index] eq 0
+            let probe[index] = high[index]
+          end
+        end
+        let index = index + 1
+      end
+      let vp = 0.7 + probe[0] / 2
+      let vn = 0.7 - probe[0] / 2
+      alter vinp1 dc = $&vp
+      alter vinn1 dc = $&vn
+      let vp = 0.7 + probe[1] / 2
+      let vn = 0.7 - probe[1] / 2
+      alter vinp8 dc = $&vp
+      alter vinn8 dc = $&vn
+      let vp = 0.7 + probe[2] / 2
+      let vn = 0.7 - probe[2] / 2
+      alter vinp15 dc = $&vp
+      alter vinn15 dc = $&vn
+
+      * one cycle to settle the input, and its decision is read in the next reset half cycle
+      let pause_index = pause_index + 1
+      let pause = 1.025n + pause_index * period + offset
+      delete all
+      stop when time > $&pause
+      resume
+      let decision = vector(3)
+      let decision[0] = v(d1)[length(v(d1)) - 1] gt supply / 2
+      let decision[1] = v(d8)[length(v(d8)) - 1] gt supply / 2
+      let decision[2] = v(d15)[length(v(d15)) - 1] gt supply / 2
+
+      let searching = 0
+      let index = 0
+      while index lt 3
+        if low_known[index] eq 0
+          if decision[index] eq 0
+            let low_known[index] = 1
+          else
+            let high[index] = low[index]
+            let high_known[index] = 1
+            let span[index] = 2 * span[index]
+            let low[index] = high[index] - span[index]
+            let widenings[index] = widenings[index] + 1
+          end
+        else
+          if high_known[index] eq 0
+            if decision[index] eq 1
+              let high_known[index] = 1
+            else
+              let low[index] = high[index]
+              let low_known[index] = 1
+              let span[index] = 2 * span[index]
+              let high[index] = low[index] + span[index]
+              let widenings[index] = widenings[index] + 1
+            end
+          else
+            if decision[index] eq 1
+              let high[index] = probe[index]
+            else
+              let low[index] = probe[index]
+            end
+          end
+        end
+        if widenings[index] gt 6
+          echo "error: no threshold found for slice index $&index at code $&code"
+          quit 1
+        end
+        if low_known[index] eq 0 or high_known[index] eq 0 or high[index] - low[index] gt resolution
+          let searching = 1
+        end
+        let index = index + 1
+      end
+      let steps = steps + 1
+      if steps gt 40
+        echo "error: bisection did not end in 40 cycles"
+        quit 1
+      end
+    end
+    let threshold = (low + high) / 2
+
+    * opposite previous decisions both ways, then a repeated decision of each polarity
+    let pattern = vector(7)
+    let pattern[0] = -1
+    let pattern[1] = 1
+    let pattern[2] = -1
+    let pattern[3] = 1
+    let pattern[4] = 1
+    let pattern[5] = -1
+    let pattern[6] = -1
+    let step = 0
+    while step lt 7
+      let vp = 0.7 + (threshold[0] + pattern[step] * overdrive) / 2
+      let vn = 0.7 - (threshold[0] + pattern[step] * overdrive) / 2
+      alter vinp1 dc = $&vp
+      alter vinn1 dc = $&vn
+      let vp = 0.7 + (threshold[1] + pattern[step] * overdrive) / 2
+      let vn = 0.7 - (threshold[1] + pattern[step] * overdrive) / 2
+      alter vinp8 dc = $&vp
+      alter vinn8 dc = $&vn
+      let vp = 0.7 + (threshold[2] + pattern[step] * overdrive) / 2
+      let vn = 0.7 - (threshold[2] + pattern[step] * overdrive) / 2
+      alter vinp15 dc = $&vp
+      alter vinn15 dc = $&vn
+      let pause_index = pause_index + 1
+      let edge = 1.025n + pause_index * period
+      let pause = edge + offset
+      if step gt 0
+        let kind = pattern[step] * (1 + (pattern[step] eq pattern[step - 1]))
+        let index = 0
+        while index lt 3
+          let slice = slices[index]
+          let level = threshold[index]
+          echo "$&kind $&slice $&code $&edge $&level $&period" >> schedule.txt
+          let index = index + 1
+        end
+      end
+      delete all
+      stop when time > $&pause
+      resume
+      let step = step + 1
+    end
+    let code_index = code_index + 1
+  end
+
+  * one more cycle, so the last repeated decision is seen through to the next edge
+  let pause_index = pause_index + 1
+  let pause = 1.025n + pause_index * period + offset
+  delete all
+  stop when time > $&pause
+  resume
+
+  * the waveforms up to the last pause, at the simulator's own time points
+  set wr_singlescale
+  if period gt 1.9n
+    wrdata waves_500.txt v(clk) v(d1) v(db1) v(d8) v(db8) v(d15) v(db15)
+  else
+    wrdata waves_700.txt v(clk) v(d1) v(db1) v(d8) v(db8) v(d15) v(db15)
+  end
+end
+.endc
+.end

@@ -1,0 +1,115 @@
+module trim_search #(
+    parameter int SLICES = 15,
+    parameter int VOTES = 7
+) (
+    input  logic                    clk,
+    input  logic                    rst_n,
+    input  logic                    trim_start,
+    input  logic [SLICES:1]         decision,
+    input  logic [SLICES:1]         fuse_sign,
+    input  logic [SLICES:1][3:0]    fuse_mag,
+    output logic                    trim_en,
+    output logic [SLICES:1]         sign,
+    output logic [SLICES:1][3:0]    mag,
+    output logic                    trim_done
+);
+
+    localparam int COUNT_BITS = $clog2(VOTES + 1);
+    localparam int MAJORITY = VOTES / 2 + 1;
+
+    typedef enum logic [1:0] {IDLE, SEARCH, DONE} state_t;
+
+    state_t                       state;
+    logic [2:0]                   step;
+    logic [COUNT_BITS-1:0]        cycle;
+    logic [SLICES:1][COUNT_BITS-1:0] ones;
+    logic [SLICES:1]              trial_sign;
+    logic [SLICES:1][3:0]         trial_mag;
+    logic [SLICES:1]              first_vote;
+    logic [3:0]                   bit_mask;
+
+    // step 0 votes the sign, steps 1 to 4 try mag[3] down to mag[0]
+    always_comb begin
+        bit_mask = 4'b0000;
+        if (step != 3'd0)
+            bit_mask = 4'b1000 >> (step - 3'd1);
+    end
+
+    // cycle 0 lets the new trial code settle; cycles 1 to VOTES are counted
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= IDLE;
+            step       <= '0;
+            cycle      <= '0;
+            ones       <= '0;
+            trial_sign <= '0;
+            trial_mag  <= '0;
+            first_vote <= '0;
+        end else begin
+            case (state)
+                IDLE:
+                    if (trim_start) begin
+                        state      <= SEARCH;
+                        step       <= '0;
+                        cycle      <= '0;
+                        ones       <= '0;
+                        trial_sign <= '0;
+                        trial_mag  <= '0;
+                    end
+
+                SEARCH:
+                    if (!trim_start) begin
+                        state <= IDLE;
+                    end else if (cycle != COUNT_BITS'(VOTES)) begin
+                        cycle <= cycle + 1'b1;
+                        if (cycle != '0)
+                            for (int k = 1; k <= SLICES; k++)
+                                ones[k] <= ones[k] + COUNT_BITS'(decision[k]);
+                    end else begin
+                        for (int k = 1; k <= SLICES; k++) begin
+                            logic last_vote;
+                            last_vote = (ones[k] + COUNT_BITS'(decision[k])) >= COUNT_BITS'(MAJORITY);
+                            if (step == 3'd0) begin
+                                first_vote[k] <= last_vote;
+                                trial_sign[k] <= last_vote;
+                                trial_mag[k]  <= 4'b1000;
+                            end else begin
+                                if (last_vote != first_vote[k])
+                                    trial_mag[k] <= (trial_mag[k] & ~bit_mask) | (bit_mask >> 1);
+                                else
+                                    trial_mag[k] <= trial_mag[k] | (bit_mask >> 1);
+                            end
+                        end
+                        cycle <= '0;
+                        ones  <= '0;
+                        if (step == 3'd4)
+                            state <= DONE;
+                        else
+                            step <= step + 1'b1;
+                    end
+
+                DONE:
+                    if (!trim_start)
+                        state <= IDLE;
+
+                default:
+                    state <= IDLE;
+            endcase
+        end
+    end
+
+    assign trim_en   = (state != IDLE);
+    assign trim_done = (state == DONE);
+
+    // fuse codes pass through whenever the search is not running
+    always_comb begin
+        if (trim_en) begin
+            sign = trial_sign;
+            mag  = trial_mag;
+        end else begin
+            sign = fuse_sign;
+            mag  = fuse_mag;
+        end
+    end
+
+endmodule

@@ -1,0 +1,340 @@
+package require Tcl 8.6
+package provide vanflash::measure 1.0
+
+namespace eval measure {
+    namespace export *
+}
+
+# tables written by ngspice's wrdata
+
+proc measure::read_table {path {columns 0}} {
+    if {![file readable $path]} {
+        error "measure: no table at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set row {}
+        foreach word $line {
+            if {![string is double -strict $word] || [string match -nocase *n* $word]} {
+                error "measure: $path line $number is not numeric: $line"
+            }
+            lappend row [expr {double($word)}]
+        }
+        if {$columns == 0} {
+            set columns [llength $row]
+        } elseif {[llength $row] != $columns} {
+            error "measure: $path line $number has [llength $row] columns, not $columns"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "measure: $path holds no data"
+    }
+    return $rows
+}
+
+proc measure::column {rows index} {
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# logic levels and codes
+
+# a bit between 30 % and 70 % of the supply is not a valid level
+proc measure::level {value vdd} {
+    if {$value >= 0.7 * $vdd} {
+        return 1
+    }
+    if {$value <= 0.3 * $vdd} {
+        return 0
+    }
+    return x
+}
+
+# bits are d1 first; a valid thermometer code is ones below zeros
+proc measure::thermometer {bits} {
+    set code 0
+    set seen_zero 0
+    foreach bit $bits {
+        switch -- $bit {
+            1 {
+                if {$seen_zero} {
+                    return -code error -errorcode BUBBLE "bubble in $bits"
+                }
+                incr code
+            }
+            0 {
+                set seen_zero 1
+            }
+            default {
+                return -code error -errorcode INVALID "invalid level in $bits"
+            }
+        }
+    }
+    return $code
+}
+
+proc measure::code_errors {expected observed} {
+    if {[llength $expected] == 0} {
+        error "measure: no cycles to judge"
+    }
+    if {[llength $expected] != [llength $observed]} {
+        error "measure: [llength $expected] expected codes against [llength $observed] observed"
+    }
+    set errors 0
+    set bubbles 0
+    set invalid 0
+    set wrong {}
+    set cycle 0
+    foreach code $expected bits $observed {
+        if {[catch {thermometer $bits} found options]} {
+            switch -- [dict get $options -errorcode] {
+                BUBBLE {incr bubbles}
+                INVALID {incr invalid}
+                default {return -options $options $found}
+            }
+            incr errors
+            lappend wrong $cycle
+        } elseif {$found != $code} {
+            incr errors
+            lappend wrong $cycle
+        }
+        incr cycle
+    }
+    return [dict create errors $errors bubbles $bubbles invalid $invalid cycles $cycle wrong $wrong]
+}
+
+# waveform crossings
+
+# first crossing of level after time from, by linear interpolation; direction rise, fall or either
+proc measure::crossing {times values level direction {from -1e99}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: crossing needs two equal lists of at least two points"
+    }
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time >= $from} {
+            set rising [expr {$previous < $level && $value >= $level}]
+            set falling [expr {$previous > $level && $value <= $level}]
+            if {($rising && $direction ne "fall") || ($falling && $direction ne "rise")} {
+                set at [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+                if {$at >= $from} {
+                    return $at
+                }
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    error "measure: no $direction crossing of $level after $from"
+}
+
+# clock pin to code: the later of the d and db crossings, since the code is complete only then
+proc measure::clock_to_code {times clock d db vdd edge} {
+    set half [expr {$vdd / 2.0}]
+    set start [crossing $times $clock $half rise $edge]
+    set d_at [crossing $times $d $half either $start]
+    set db_at [crossing $times $db $half either $start]
+    set d_after [value_at $times $d [expr {$d_at + 1e-12}]]
+    set db_after [value_at $times $db [expr {$db_at + 1e-12}]]
+    if {($d_after > $half) == ($db_after > $half)} {
+        error "measure: d and db switched the same way after the edge at $start"
+    }
+    return [expr {max($d_at, $db_at) - $start}]
+}
+
+proc measure::value_at {times values at} {
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    if {$at < $previous_time || $at > [lindex $times end]} {
+        error "measure: $at lies outside the waveform"
+    }
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$time == $previous_time} {
+                return $value
+            }
+            return [expr {$previous + ($value - $previous) * ($at - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return [lindex $values end]
+}
+
+# the value of largest magnitude, with its index
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values to pick a worst from"
+    }
+    set index 0
+    set worst [lindex $values 0]
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {abs([lindex $values $i]) > abs($worst)} {
+            set worst [lindex $values $i]
+            set index $i
+        }
+    }
+    return [list $worst $index]
+}
+
+# noise of an integrating first stage: the input-referred density weighted by the
+# integration window, |sin(pi f T) / (pi f T)|^2, over frequency by trapezoids
+proc measure::integrated_noise {frequencies densities window} {
+    if {[llength $frequencies] != [llength $densities] || [llength $frequencies] < 2} {
+        error "measure: noise needs two equal lists of at least two points"
+    }
+    if {$window <= 0} {
+        error "measure: integration window must be positive"
+    }
+    set total 0.0
+    set previous_frequency {}
+    foreach frequency $frequencies density $densities {
+        if {$density < 0} {
+            error "measure: negative noise density $density at $frequency Hz"
+        }
+        set x [expr {acos(-1) * $frequency * $window}]
+        set weight [expr {$x == 0 ? 1.0 : (sin($x) / $x) ** 2}]
+        set power [expr {$density * $density * $weight}]
+        if {$previous_frequency ne ""} {
+            if {$frequency <= $previous_frequency} {
+                error "measure: frequencies must rise"
+            }
+            set total [expr {$total + 0.5 * ($power + $previous_power) * ($frequency - $previous_frequency)}]
+        }
+        set previous_frequency $frequency
+        set previous_power $power
+    }
+    return [expr {sqrt($total)}]
+}
+
+# power with every current counted at vdd; currents are positive into the circuit
+proc measure::power {vdd currents} {
+    if {[llength $currents] == 0} {
+        error "measure: no currents"
+    }
+    set total 0.0
+    foreach current $currents {
+        if {![string is double -strict $current]} {
+            error "measure: current $current is not a number"
+        }
+        set total [expr {$total + $current}]
+    }
+    if {$total < 0} {
+        error "measure: the circuit delivers power ($total A), so a current sign is wrong"
+    }
+    return [expr {$vdd * $total}]
+}
+
+# threshold search on a dc input, one decision a step: the window widens until its ends
+# give opposite decisions, then halves to the resolution; d = 1 means the input is above
+proc measure::bisect_start {expected half_window resolution {widenings 6}} {
+    if {$half_window <= 0 || $resolution <= 0} {
+        error "measure: window and resolution must be positive"
+    }
+    return [dict create low [expr {$expected - $half_window}] high [expr {$expected + $half_window}] \
+        low_known 0 high_known 0 span [expr {2.0 * $half_window}] resolution $resolution \
+        widenings 0 limit $widenings steps 0]
+}
+
+proc measure::bisect_probe {state} {
+    dict with state {
+        if {!$low_known} {
+            return $low
+        }
+        if {!$high_known} {
+            return $high
+        }
+        return [expr {($low + $high) / 2.0}]
+    }
+}
+
+proc measure::bisect_done {state} {
+    dict with state {
+        return [expr {$low_known && $high_known && $high - $low <= $resolution}]
+    }
+}
+
+proc measure::bisect_update {state decision} {
+    if {$decision ne "0" && $decision ne "1"} {
+        error "measure: decision '$decision' is not 0 or 1"
+    }
+    if {[bisect_done $state]} {
+        error "measure: the search has already ended"
+    }
+    set probe [bisect_probe $state]
+    dict incr state steps
+    dict with state {
+        if {!$low_known} {
+            if {$decision == 0} {
+                set low_known 1
+            } else {
+                set high $low
+                set high_known 1
+                set span [expr {2.0 * $span}]
+                set low [expr {$high - $span}]
+                incr widenings
+            }
+        } elseif {!$high_known} {
+            if {$decision == 1} {
+                set high_known 1
+            } else {
+                set low $high
+                set low_known 1
+                set span [expr {2.0 * $span}]
+                set high [expr {$low + $span}]
+                incr widenings
+            }
+        } elseif {$decision == 1} {
+            set high $probe
+        } else {
+            set low $probe
+        }
+    }
+    if {[dict get $state widenings] > [dict get $state limit]} {
+        error "measure: no threshold within [dict get $state low] to [dict get $state high] after [dict get $state limit] widenings"
+    }
+    return $state
+}
+
+proc measure::bisect_result {state} {
+    if {![bisect_done $state]} {
+        error "measure: the search has not ended"
+    }
+    dict with state {
+        return [expr {($low + $high) / 2.0}]
+    }
+}
+
+# how far a held output strays from its rail within a window, as a share of the supply
+proc measure::excursion {times values from to level vdd} {
+    if {$level ni {0 1}} {
+        error "measure: a held level is 0 or 1, not $level"
+    }
+    if {$from >= $to} {
+        error "measure: empty window $from to $to"
+    }
+    set rail [expr {$level ? $vdd : 0.0}]
+    set worst [expr {abs([value_at $times $values $from] - $rail)}]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            set worst [expr {max($worst, abs($value - $rail))}]
+        }
+    }
+    set worst [expr {max($worst, abs([value_at $times $values $to] - $rail))}]
+    return [expr {$worst / $vdd}]
+}
