@@ -1,6 +1,7 @@
 vanflash delay: clock pin to code at 10 mV overdrive beyond each slice's own threshold, slices 1, 8 and 15
 .include ../spice/slice.spice
-.param vdd=1.2 period=2n code_sign=0 code_mag=0
+* vdd comes from the corner
+.param period=2n code_sign=0 code_mag=0
 * a 1 mV bisection needs the tighter tolerance: reltol 1e-3 moved thresholds by 0.8 mV
 .option reltol=1e-4
 vsupply vdd 0 {vdd}
@@ -68,7 +69,6 @@ let slices = vector(3)
 let slices[0] = 1
 let slices[1] = 8
 let slices[2] = 15
-let offset = 1.475n
 let overdrive = 10m
 let half_window = 8m
 let resolution = 1m
@@ -82,6 +82,9 @@ foreach clock_period 2n 1.4286n
   reset
   save v(vdd) v(clk) v(d1) v(db1) v(d8) v(db8) v(d15) v(db15)
   let period = $clock_period
+  * inputs change and decisions are read three quarters into a cycle, in the middle of the
+  * reset half, so that each input has most of a cycle to settle before its own edge
+  let offset = 0.75 * period - 25p
   let pause = 1.025n + offset
   let pause_index = 0
   stop when time > $&pause

@@ -50,7 +50,6 @@ set lines [list "vanflash kickback bench" \
     "xdut vdd 0 vinp vinn vrefp vrefn clk trim_en [join $ports] [join [lmap k $all {string cat d_ $k}]] [join [lmap k $all {string cat db_ $k}]] vanflash"]
 foreach k $all {
     lappend lines \
-        ".param fuse_sign_$k=0 fuse_mag_$k=0" \
         "xload_d_$k 0 d_$k 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1" \
         "xload_db_$k 0 db_$k 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1" \
         "xwire_d_$k d_$k 0 cparasitic C=15f" \

@@ -1,6 +1,6 @@
 vanflash noise: input-referred estimate from .noise at the integration-phase operating point, slices 8 and 15
 .include ../spice/slice.spice
-.param vdd=1.2
+* vdd comes from the corner
 .param overdrive=10m
 
 vsupply vdd 0 {vdd}

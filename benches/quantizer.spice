@@ -1,7 +1,7 @@
 * the whole quantizer with the bench's sources and loads, shared by the staircase and conversion benches
 .include ../spice/slice.spice
 .include ../spice/vanflash.spice
-.param vdd=1.2
+* vdd comes from the corner
 
 vsupply vdd 0 {vdd}
 

@@ -51,7 +51,6 @@ foreach k $held {
     set p t$k
     set n t[expr {16 - $k}]
     lappend lines \
-        ".param fuse_sign_$k=0 fuse_mag_$k=0" \
         "vinp_$k vinp_source_$k 0 [expr {0.7 + [trim::ideal $k] / 2}]" \
         "vinn_$k vinn_source_$k 0 [expr {0.7 - [trim::ideal $k] / 2}]" \
         "rinp_$k vinp_source_$k vinp_$k 100" \
@@ -119,14 +118,21 @@ if {[catch {
     # the fused code held over supply and temperature; elsewhere than typical the range and
     # cover are taken at the corner's own condition, one of these four
     set drift [each_slice {expr 0.0}]
+    set drift_at [each_slice {string cat "the trim condition"}]
     foreach point $drift_conditions {
         lassign $point vdd temp
         trim::condition $vdd $temp
-        set moved [trim::thresholds $sources $trimmed 4e-3 0.5e-3 0]
+        set moved [trim::thresholds $sources $trimmed 4e-3 0.5e-3]
+        foreach k $held {
+            if {[trim::code $k] != [dict get $found $k] || [trim::bit v(trim_en)]} {
+                error "slice $k holds code [trim::code $k], not its fused [dict get $found $k], after the restart at $vdd V and $temp C"
+            }
+        }
         foreach k $held {
             set change [expr {[dict get $moved $k] - [dict get $trimmed $k]}]
             if {abs($change) > abs([dict get $drift $k])} {
                 dict set drift $k $change
+                dict set drift_at $k "$vdd V and $temp C"
             }
         }
         if {$vdd == $corner_vdd && $temp == $corner_temp} {
@@ -170,6 +176,9 @@ lassign [measure::worst [dict values $drift]] worst_drift
 
 puts "note: no noise is injected, because in trim mode the signal and tap pairs share their nodes and bench noise cancels"
 puts "note: slices [join $held { and }] held, trimmed at $trim_vdd V and $trim_temp C, with the whole ladder"
+foreach k $held {
+    puts [format "note: slice %d moved most at %s, by %+.3f mV" $k [dict get $drift_at $k] [expr {1e3 * [dict get $drift $k]}]]
+}
 lassign $own own_zero
 foreach k $held {
     puts [format "offset_%d_mv = %.3f" $k [expr {1e3 * ([dict get $own_zero $k] - [trim::ideal $k])}]]

@@ -6,6 +6,117 @@ the fix taken. Figures name the deck and corner that made them. Development deck
 kept in the repository, and their figures were not rerun after the fix unless a project
 bench is named.
 
+Comparator
+----------
+
+Charge sharing at the clock edge
+   In an early drain-switched first stage, the charge on the quad's drain nodes dropped dip
+   by 0.7 V when the switches closed, the outputs hung at mid-rail and the first decision
+   was wrong. About 40 fF on dip and din (the second stage's M18 and M19 gates and the trim
+   array) now makes the sharing a small common-mode step.
+
+Latch hysteresis
+   The Miller capacitance of the latch load depends on its state, which gave 4.2 mV of
+   hysteresis. Wider and longer M18 and M19 (6 um at 0.3 um) hold the outputs low until dip
+   has integrated longer, and left about 1 mV (development threshold deck, tt). The trim and
+   delay benches bisect with whatever decision came before each probe, so their thresholds
+   carry up to about half of this.
+
+Kickback through the mux
+   With a source-switched tail, kick through the 1 kohm mux shifted slice 15 by more than
+   60 mV. Drain switches keep the quad's channels formed through reset (+39 mV), and four
+   dummy devices driven from clkb through about 1 kohm of rppd cancel most of the rest.
+   Driven directly, the dummies were early and left +6.3 mV. Dummy drive resistances of
+   0.7, 1, 1.4 and 2 kohm left -0.3, -4.3, -6.2 and -8.4 mV, and 1 kohm gave the smallest
+   spread between normal and trim mode over the corners (0.11, 0.20 and 0.37 mV at tt,
+   ss_cold and ff_hot, one slice behind its own mux). With the fifteen slices emulated on
+   one signal line the spread was 1.9 mV at tt, over the 1 mV allowed, which the
+   whole-quantizer kickback run is to settle.
+
+Quad in triode
+   A narrow drain switch left the quad in triode. The kick was smaller, but the noise rose
+   to 1.9 mV. The switch is 6 um wide.
+
+Slow regeneration at ss_cold
+   A shorter, faster quad let dip and din collapse before the latch had regenerated, and
+   the ss_cold delay grew to 0.57 to 0.66 ns. The latch tail is 8 um and the latch PMOS
+   stronger.
+
+Latch offset
+   With the first sizing, the latch devices carried 2.7 and 3.7 times the input pair's
+   offset weight (about 35 mV estimated). The wide drain switch, M18 and M19 at 6 um by
+   0.3 um and the latch PMOS at 3 um by 0.2 um brought the measured sigma to 9.9 mV (20
+   fixed-seed samples, tt). This is still over the 5 mV budget, because a first stage that
+   stays linear over +-280 mV has a gain near one, so the latch offset reaches the input
+   almost unscaled. Larger latch devices gave about 7 mV but cost 0.2 ns at ss_cold or 40 %
+   more power. Note that the kit draws 3.9 mV um per device, so the quad alone gives
+   4.2 mV.
+
+Slow at 1.08 V and -40 C (open)
+   After the clock tree was mended, the comparator still takes 0.91 to 0.96 ns from the
+   clock pin to code at ss_cold and -40 C, over the 0.85 ns allowed, and slice 1 took the
+   wrong level in a repeated decision at 10 mV (``signoff sim ... delay --corner ss_cold``).
+   The staircase bench at ss_cold read 7 codes still between levels 0.85 ns after the clock
+   (``signoff sim ... staircase --corner ss_cold``). The same weakness shows at tt: without
+   mismatch, slice 15's trimmed threshold moves by +6.6 mV at 1.08 V and -40 C, the largest
+   move of the four drift conditions, and with mismatch the drift reached 14.1 mV in sample 6
+   (``signoff sim ... trim --corner tt``). At this end the first stage integrates quickly
+   while the latch is weak, so the second stage gains little before dip and din have
+   fallen. The corners are not closed yet, and these rows stand in the pending list.
+
+Trim array
+----------
+
+Code zero not alike on both sides
+   The NAND pull-ups loaded dip and din differently at code 0, which moved the threshold by
+   -1.35 mV. The bit input now drives the strong pull-up and the top NMOS, and the side
+   select a minimum pull-up and the bottom NMOS, which left -0.08 mV.
+
+Unit step too large
+   A minimum-size unit gave 2.2 to 2.4 mV steps. A unit length of 0.14 um gives 2.02 mV at
+   slice 8 at tt, and the half unit is the difference between a 0.165 um and a 0.13 um
+   device.
+
+SR latch
+--------
+
+Plain NOR latch too slow
+   A NOR latch took 200 to 290 ps to its later output at ss_cold, even with a 10 fF input,
+   because that output rises through two series PMOS onto the DAC line. The latch is now a
+   weak cross-coupled keeper overdriven on each side by a direct NMOS and an
+   inverter-driven PMOS, so it is set and reset like the NOR latch of the plan but no
+   input drives a series PMOS stack. It takes 122.7 ps at ss_cold, over its 0.10 ns share,
+   and the clock tree's 168.9 ps leaves the pair within their joint 0.30 ns.
+
+Held output disturbed by the comparator's bump
+   With the input inverter at half-supply trip, a 0.65 V common-mode bump on both inputs
+   lifted the held-low output by 0.31 V at tt. The input inverter is now skewed (0.5 um
+   NMOS, 1.2 um PMOS) to trip at 0.63 V, which left 38 mV for a 0.65 V bump. A 0.7 V bump
+   still upsets it at tt.
+
+Clock tree
+----------
+
+Slow branch and clk against clkb skew
+   The first tree took 231 ps at ss_cold, with 45 ps between clk and clkb, because the
+   clk-side branch inverter drove at a fanout of four to five and clkb is one stage longer.
+   Lower fanouts, a slower one-stage side sized to meet the two-stage side, and a weak
+   cross-coupled pair on the branch nodes gave 168.9 ps and 7.6 ps of skew at ss_cold. The
+   tree was sized for 12 fF on clk and 6 fF on clkb a slice, and the comparator presents 29
+   and 37 fF, so its figures stand until the corners are closed on the whole quantizer.
+
+Slow clkb at ss_cold reversed the outer slices
+   In the first whole run, the delay bench found no threshold for slice 1 at ss_cold and
+   -40 C, and the staircase bench read 38 wrong codes at ss_cold, with slices 1 and 13 to 15
+   stuck. Stepping slice 1's input from -800 to +160 mV in the delay bench's circuit at
+   1.08 V showed decisions reversed over most of that range. The clkb buffer, sized for
+   6 fF, drove 37 fF with a 360 ps edge (10 to 90 %), so the latch started after dip and din
+   had both fallen to about 0.1 V, and the decision was left to the latch's own imbalance.
+   The per-slice clk buffers are now 5 um by 2.5 um (2.5 times), the clkb buffers the same
+   (5 times), and the branch stages three times their width. The clkb edge became 74 ps,
+   clk and clkb arrive 19 ps apart, and slice 1 switched once, between -280 and -260 mV
+   (development decks from the delay bench's circuit at ss_cold, -40 C and 1.08 V).
+
 Ladder
 ------
 
@@ -45,3 +156,54 @@ Narrow NMOS fingers
 
 A static gate drive above vdd, the other candidate for the switch, needs a clock or a
 boosted supply that the mux does not have, and was not tried.
+
+Input settling at ss_cold (open)
+   The conversion bench run by hand at ss_cold (``make conversion-ss-cold``, after the clock
+   tree was mended) read 25 wrong codes, 24 of them outputs still between levels 0.85 ns
+   after the clock, and a worst input error of 7.8 mV at a rising edge against the 1 mV
+   settling budget (design review R4). At tt the same bench reads 0.55 mV and no wrong
+   code. The error is read at the comparator inputs of slices 1, 8 and 15 behind their
+   muxes, so it holds both the mux's settling and the kick of the slices on the lines; the
+   two have not been separated yet, and the item stands in the pending list.
+
+Benches
+-------
+
+Time step and threshold accuracy
+   The trim bench first ran with the ngspice default cap on the time step, which is the
+   10 ps print step. Bisected thresholds then differed by 0.8 mV at slice 15 between
+   trapezoidal and gear integration, and with trapezoidal integration between a 10 ps and a
+   20 ps cap. With reltol 1e-4 and a 200 ps cap, thresholds at codes -15, 0, 2 and 7 equal
+   those with a 5 ps cap, at half the CPU time of the 10 ps cap. The trim, kickback and
+   delay benches use that setting, and the staircase and conversion benches, which read
+   codes 20 mV from any threshold, keep reltol 1e-3 with the same cap.
+
+Delay bench cost
+   The first delay bench took 11 minutes of CPU a run, because the 5 ps print step capped
+   the time step, and the twelve unmeasured comparators that load the clock tree sat at
+   equal inputs and went metastable every cycle. Their inputs are now 40 mV apart, the cap
+   is 200 ps and the bisection stops at 1 mV, and a run takes 3.3 minutes at tt.
+
+Fuse codes lost at a restart
+   In the first whole run, the trim bench read drifts that did not follow from the codes,
+   because d_cosim sends only outputs that change and keeps its state through a reset while
+   the digital nodes start again at zero: after each restart at a new supply and
+   temperature, the slices sat at code zero. The fuse sources are now parameters that
+   survive the reset, every fuse is flipped for one cycle after each restart so that the
+   logic drives its code again, and the bench fails if a held slice's code differs from its
+   fused code or trim_en is high.
+
+Decision read between levels
+   Sample 17 of the first whole run stopped on a latch output between levels, left by a
+   probe within a hair of the threshold. The bisection now repeats such a probe in the next
+   cycle, up to three times, and fails after that.
+
+Inputs changed after the 700 MHz edge
+   The delay bench changed its inputs 1.475 ns after each cycle's start, in the middle of
+   the reset half at 500 MHz. At 700 MHz that time is 46 ps after the next edge, so each
+   decision began on the old input and ended on the new one. This went unseen while the
+   clock tree was slow, and after it was mended slices 1 and 15 took the wrong level at
+   85 C at tt and ff_hot (``signoff sim ... delay``), which voided the whole run. Inputs now
+   change three quarters into the cycle at either rate. The 0.66 ns at 700 MHz of the first
+   whole run came from this fault; the bench now reads 0.52 ns there at tt, and every
+   decision at tt and ff_hot takes its level (``signoff sim ... delay --corner tt,ff_hot``).

@@ -37,7 +37,7 @@ Plan
      - At ss_cold a transmission gate barely conducts, and a gate large enough to conduct loads the input lines so that a four-code step does not settle in the reset half cycle.
      - high
      - A settling budget of 1 mV at the next rising edge with at most 1 pF a line, inputs fed through 100 ohm, and a seeded random walk with steps of up to four codes as the conversion sequence.
-     - Conversion bench (``input_error_mv``) at tt in CI, ``make conversion-ss-cold`` once by hand.
+     - Conversion bench (``input_error_mv``) at tt in CI. ``make conversion-ss-cold``, run once by hand, read 7.8 mV, and the item stands in the pending list.
    * - R5
      - The plan's own bench table summed to more than its 200 core-minute cap.
      - high

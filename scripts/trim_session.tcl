@@ -13,7 +13,7 @@ namespace eval trim {
     variable pause_index 0
     variable vdd 1.2
     variable saved {}
-    variable input_nodes {}
+    variable fuses [dict create]
 
     variable period 2e-9
     variable first_rise 1.025e-9
@@ -64,10 +64,12 @@ proc trim::cosim_lines {library held} {
         "abridge_out \[[join [lmap node $driven {string cat digital_ $node}]]\] \[[join $driven]\] bridge_out" \
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p" \
         "rdone trim_done 0 1meg"]
+    # one parameter a fuse, so that a code written before a reset is still there after it
     foreach k $held {
-        lappend lines "vfuse_sign_$k fuse_sign_$k 0 {fuse_sign_$k * vdd}"
+        lappend lines ".param fuse_sign_$k=0 fuse_mag_${k}_0=0 fuse_mag_${k}_1=0 fuse_mag_${k}_2=0 fuse_mag_${k}_3=0" \
+            "vfuse_sign_$k fuse_sign_$k 0 {fuse_sign_$k * vdd}"
         for {set b 0} {$b < 4} {incr b} {
-            lappend lines "vfuse_mag_${k}_$b fuse_mag_${k}_$b 0 {floor(fuse_mag_$k / [expr {1 << $b}]) % 2 * vdd}"
+            lappend lines "vfuse_mag_${k}_$b fuse_mag_${k}_$b 0 {fuse_mag_${k}_$b * vdd}"
         }
     }
     return $lines
@@ -110,10 +112,34 @@ proc trim::condition {supply temperature} {
     variable pause_index
     variable saved
     variable vdd
+    variable fuses
     set vdd $supply
     set pause_index 0
     spice::batch $session [list "destroy all" "option temp=$temperature" "alterparam vdd=$supply" reset \
         "save [join $saved]" "delete all" "stop when time > [pause_time 0]" "tran 10p 4u 0 200p"]
+
+    # d_cosim sends only outputs that change, and its model keeps its state through a reset
+    # while the digital nodes start again at zero, so every fuse is flipped for a cycle to
+    # make the logic drive its code again
+    if {[dict size $fuses] > 0} {
+        dict for {k code} $fuses {
+            drive_fuse $k [expr {$code > 0 ? 0 : 1}] [expr {15 - abs($code)}]
+        }
+        run_until_pause
+        dict for {k code} $fuses {
+            drive_fuse $k [expr {$code > 0}] [expr {abs($code)}]
+        }
+    }
+}
+
+proc trim::drive_fuse {k sign magnitude} {
+    variable session
+    variable vdd
+    set commands [list "alter vfuse_sign_$k dc=[expr {$sign * $vdd}]"]
+    for {set b 0} {$b < 4} {incr b} {
+        lappend commands "alter vfuse_mag_${k}_$b dc=[expr {(($magnitude >> $b) & 1) * $vdd}]"
+    }
+    spice::batch $session $commands
 }
 
 proc trim::last {node} {
@@ -148,17 +174,19 @@ proc trim::set_input {sources volts} {
 
 proc trim::set_fuse {k code} {
     variable session
-    variable vdd
+    variable fuses
     set sign [expr {$code > 0}]
     set magnitude [expr {abs($code)}]
     if {$magnitude > 15} {
         error "code $code is out of range"
     }
-    set commands [list "alterparam fuse_sign_$k=$sign" "alterparam fuse_mag_$k=$magnitude" "alter vfuse_sign_$k dc=[expr {$sign * $vdd}]"]
+    set commands [list "alterparam fuse_sign_$k=$sign"]
     for {set b 0} {$b < 4} {incr b} {
-        lappend commands "alter vfuse_mag_${k}_$b dc=[expr {(($magnitude >> $b) & 1) * $vdd}]"
+        lappend commands "alterparam fuse_mag_${k}_$b=[expr {($magnitude >> $b) & 1}]"
     }
     spice::batch $session $commands
+    drive_fuse $k $sign $magnitude
+    dict set fuses $k $code
 }
 
 proc trim::set_start {level} {
@@ -175,11 +203,13 @@ proc trim::thresholds {sources expected {window 8e-3} {step 0.25e-3} {settle 1}}
         run_until_pause
     }
 
+    variable vdd
     set searches [dict create]
+    set unsettled [dict create]
     dict for {k pair} $sources {
         dict set searches $k [measure::bisect_start [dict get $expected $k] $window $step]
     }
-    for {set step 0} {$step < 40} {incr step} {
+    for {set step 0} {$step < 50} {incr step} {
         set open {}
         dict for {k search} $searches {
             if {![measure::bisect_done $search]} {
@@ -193,8 +223,18 @@ proc trim::thresholds {sources expected {window 8e-3} {step 0.25e-3} {settle 1}}
             set_input [dict get $sources $k] [measure::bisect_probe [dict get $searches $k]]
         }
         run_until_pause
+        # a decision taken within a hair of the threshold can leave the latch between levels
+        # at the read; that probe is repeated in the next cycle
         foreach k $open {
-            dict set searches $k [measure::bisect_update [dict get $searches $k] [bit v(d_$k)]]
+            set level [measure::level [last v(d_$k)] $vdd]
+            if {$level eq "x"} {
+                dict incr unsettled $k
+                if {[dict get $unsettled $k] > 3} {
+                    error "slice $k left d between levels four times at [measure::bisect_probe [dict get $searches $k]] V"
+                }
+                continue
+            }
+            dict set searches $k [measure::bisect_update [dict get $searches $k] $level]
         }
     }
     set found [dict create]
