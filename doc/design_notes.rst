@@ -30,8 +30,12 @@ Kickback through the mux
    0.7, 1, 1.4 and 2 kohm left -0.3, -4.3, -6.2 and -8.4 mV, and 1 kohm gave the smallest
    spread between normal and trim mode over the corners (0.11, 0.20 and 0.37 mV at tt,
    ss_cold and ff_hot, one slice behind its own mux). With the fifteen slices emulated on
-   one signal line the spread was 1.9 mV at tt, over the 1 mV allowed, which the
-   whole-quantizer kickback run is to settle.
+   one signal line the spread was 1.9 mV at tt, over the 1 mV allowed. The whole quantizer,
+   trimmed by its logic at tt without mismatch (``make kickback``), then read normal-mode
+   thresholds 3.3 mV above the ideal at slice 1, 0.6 mV at slice 8 and 3.3 mV below it at
+   slice 15, which is at least 1.6, 0.2 and 2.1 mV beyond half a step of each slice's found
+   code. The outer slices miss the 1 mV budget (open, listed with the whole-quantizer trim
+   run that is to add this shift to the threshold error and drift).
 
 Quad in triode
    A narrow drain switch left the quad in triode. The kick was smaller, but the noise rose

@@ -32,7 +32,7 @@ Plan
      - Fifteen slices kick the ladder together, and the signal gates behind the mux are kicked differently from the tap gates, so the trim-mode null differs from the normal-mode threshold.
      - high
      - A 1 mV kickback budget, the ladder sized from its slowest mode, and the kick reduced at the comparator and made alike on both pairs.
-     - ``make kickback`` (slices 1, 8 and 15 of the whole quantizer after trim). The model agreement row is pending.
+     - ``make kickback`` (slices 1, 8 and 15 of the whole quantizer after trim), run by hand at tt: the outer slices are at least 1.6 and 2.1 mV beyond half a step, over the budget, and stand in the pending list. The model agreement row is pending.
    * - R4
      - At ss_cold a transmission gate barely conducts, and a gate large enough to conduct loads the input lines so that a four-code step does not settle in the reset half cycle.
      - high
