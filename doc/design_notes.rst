@@ -105,7 +105,8 @@ Slow branch and clk against clkb skew
    The first tree took 231 ps at ss_cold, with 45 ps between clk and clkb, because the
    clk-side branch inverter drove at a fanout of four to five and clkb is one stage longer.
    Lower fanouts, a slower one-stage side sized to meet the two-stage side, and a weak
-   cross-coupled pair on the branch nodes gave 168.9 ps and 7.6 ps of skew at ss_cold. The
+   cross-coupled pair on the branch nodes gave 168.9 ps and 7.6 ps of skew at ss_cold
+   (development clock tree deck). The
    tree was sized for 12 fF on clk and 6 fF on clkb a slice, and the comparator presents 29
    and 37 fF, so its figures stand until the corners are closed on the whole quantizer.
 
@@ -186,7 +187,8 @@ Delay bench cost
    The first delay bench took 11 minutes of CPU a run, because the 5 ps print step capped
    the time step, and the twelve unmeasured comparators that load the clock tree sat at
    equal inputs and went metastable every cycle. Their inputs are now 40 mV apart, the cap
-   is 200 ps and the bisection stops at 1 mV, and a run takes 3.3 minutes at tt.
+   is 200 ps and the bisection stops at 1 mV. In the CI run of 20 December 2026 the seven
+   delay runs took 26.1 core-minutes, about 3.7 minutes each.
 
 Fuse codes lost at a restart
    In the first whole run, the trim bench read drifts that did not follow from the codes,
