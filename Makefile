@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/vanflash.toml
-CELLS := ladder comparator trim_array sr_latch trim_mux clock_tree
+CELLS := ladder comparator trim_array sr_latch trim_mux clock_branch clock_branch_short clock_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/trim_search_cosim.so
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
