@@ -3,9 +3,12 @@ vanflash delay: clock pin to code at 10 mV overdrive beyond each slice's own thr
 .include ../spice/clock_tree.spice
 * vdd comes from the corner
 .param period=2n code_sign=0 code_mag=0
-* a 1 mV bisection needs the tighter tolerance: reltol 1e-3 moved thresholds by 0.8 mV
+* the code 0 bisection needs the tighter tolerance (reltol 1e-3 moved thresholds by 0.8 mV);
+* the full codes and the 10 mV decisions run at 1e-3, which costs less than half as much
 .option reltol=1e-4
 vsupply vdd 0 {vdd}
+* the run's temperature, for the control loop
+btemperature temperature 0 v=temper
 .include references.spice
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 
@@ -14,13 +17,28 @@ rclock clock_source clk 100
 xclock clk clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10 clk11 clk12 clk13 clk14 clk15
 + clkb1 clkb2 clkb3 clkb4 clkb5 clkb6 clkb7 clkb8 clkb9 clkb10 clkb11 clkb12 clkb13 clkb14 clkb15 vdd 0 clock_tree
 
-* the slices not measured still load the clock tree; their inputs are 40 mV apart so that
-* they decide at once and cost little time
+* the other twelve slices load the tree through their clocked devices alone: switches and
+* resets at their integration-phase nodes, the latch tail and the kick dummies behind their
+* resistor. A whole comparator in each cost half of the bench's time.
 .subckt clock_load clk clkb vdd
-xcomparator high low mid mid clk clkb dip din outp outn vdd 0 comparator
-vhigh high 0 0.72
-vlow low 0 0.68
-vmid mid 0 0.7
+xswitch_p drain_p clk xnode 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+xswitch_n drain_n clk xnode 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+xreset_p vdd clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=1
+xreset_n vdd clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=1
+xtail tail clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+xdummy_drive clkb dummy 0 rppd w=0.5u l=1.7u m=1 b=0
+xdummy_p dummy high dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdummy_n dummy low dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdummy_tp dummy high dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdummy_tn dummy low dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xwire_clk clk 0 cparasitic C=2f
+xwire_clkb clkb 0 cparasitic C=2f
+vdrain_p drain_p 0 0.6
+vdrain_n drain_n 0 0.6
+vxnode xnode 0 0.3
+vtail tail 0 {vdd}
+vhigh high 0 0.84
+vlow low 0 0.56
 .ends clock_load
 xrest2 clk2 clkb2 vdd clock_load
 xrest3 clk3 clkb3 vdd clock_load
@@ -71,9 +89,8 @@ let slices[0] = 1
 let slices[1] = 8
 let slices[2] = 15
 let overdrive = 10m
-let half_window = 8m
-let resolution = 1m
-echo "# event slice code time_s threshold_v" > schedule.txt
+echo "# event slice code time_s threshold_v period_s" > schedule.txt
+echo "# period_s code threshold_1_v threshold_8_v threshold_15_v" > thresholds.txt
 
 foreach clock_period 2n 1.4286n
   destroy all
@@ -81,7 +98,7 @@ foreach clock_period 2n 1.4286n
   alterparam code_sign = 0
   alterparam code_mag = 0
   reset
-  save v(vdd) v(clk) v(d1) v(db1) v(d8) v(db8) v(d15) v(db15)
+  save v(vdd) v(temperature) v(clk) v(d1) v(db1) v(d8) v(db8) v(d15) v(db15)
   let period = $clock_period
   * inputs change and decisions are read three quarters into a cycle, in the middle of the
   * reset half, so that each input has most of a cycle to settle before its own edge
@@ -91,8 +108,10 @@ foreach clock_period 2n 1.4286n
   stop when time > $&pause
   tran 5p 400n 0 200p
   let supply = v(vdd)[length(v(vdd)) - 1]
+  let temperature = v(temperature)[length(v(temperature)) - 1]
 
-  * all three codes at 500 MHz, code zero alone at 700 MHz
+  * all three codes at 500 MHz; 700 MHz, code zero alone, only where its row is judged
+  * (tt at 27 C), since the rate and the stretch row need nothing else
   let codes = vector(3)
   let codes[0] = 0
   let codes[1] = 15
@@ -100,6 +119,10 @@ foreach clock_period 2n 1.4286n
   let code_count = 1
   if period gt 1.9n
     let code_count = 3
+  else
+    if abs(supply - 1.2) gt 1m or abs(temperature - 27) gt 0.5
+      let code_count = 0
+    end
   end
   let code_index = 0
   while code_index lt code_count
@@ -109,7 +132,17 @@ foreach clock_period 2n 1.4286n
     alter vsign dc = $&vsign
     alter vmag dc = $&vmag
 
-    * bisection of the three slices together
+    * bisection of the three slices together; code zero is resolved finer for its
+    * threshold error, and the full codes start from a wider window since their step is
+    * known only roughly
+    let half_window = 8m
+    let resolution = 0.5m
+    option reltol=1e-4
+    if code ne 0
+      let half_window = 12m
+      let resolution = 1m
+      option reltol=1e-3
+    end
     let low = vector(3)
     let high = vector(3)
     let low_known = vector(3) * 0
@@ -212,8 +245,13 @@ foreach clock_period 2n 1.4286n
       end
     end
     let threshold = (low + high) / 2
+    let threshold_1 = threshold[0]
+    let threshold_8 = threshold[1]
+    let threshold_15 = threshold[2]
+    echo "$&period $&code $&threshold_1 $&threshold_8 $&threshold_15" >> thresholds.txt
 
     * opposite previous decisions both ways, then a repeated decision of each polarity
+    option reltol=1e-3
     let pattern = vector(7)
     let pattern[0] = -1
     let pattern[1] = 1
@@ -257,19 +295,21 @@ foreach clock_period 2n 1.4286n
     let code_index = code_index + 1
   end
 
-  * one more cycle, so the last repeated decision is seen through to the next edge
-  let pause_index = pause_index + 1
-  let pause = 1.025n + pause_index * period + offset
-  delete all
-  stop when time > $&pause
-  resume
+  if code_count gt 0
+    * one more cycle, so the last repeated decision is seen through to the next edge
+    let pause_index = pause_index + 1
+    let pause = 1.025n + pause_index * period + offset
+    delete all
+    stop when time > $&pause
+    resume
 
-  * the waveforms up to the last pause, at the simulator's own time points
-  set wr_singlescale
-  if period gt 1.9n
-    wrdata waves_500.txt v(clk) v(d1) v(db1) v(d8) v(db8) v(d15) v(db15)
-  else
-    wrdata waves_700.txt v(clk) v(d1) v(db1) v(d8) v(db8) v(d15) v(db15)
+    * the waveforms up to the last pause, at the simulator's own time points
+    set wr_singlescale
+    if period gt 1.9n
+      wrdata waves_500.txt v(clk) v(d1) v(db1) v(d8) v(db8) v(d15) v(db15)
+    else
+      wrdata waves_700.txt v(clk) v(d1) v(db1) v(d8) v(db8) v(d15) v(db15)
+    end
   end
 end
 .endc

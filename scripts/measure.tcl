@@ -338,3 +338,110 @@ proc measure::excursion {times values from to level vdd} {
     set worst [expr {max($worst, abs([value_at $times $values $to] - $rail))}]
     return [expr {$worst / $vdd}]
 }
+
+# a decision read at fixed times after the clock pin's rising edge: by the end of the cycle it
+# must hold the expected level, and it is late if it does not hold it yet at the deadline
+proc measure::judge_decision {times clock d vdd edge period expected deadline} {
+    if {$expected ni {0 1}} {
+        error "measure: an expected level is 0 or 1, not $expected"
+    }
+    if {$deadline <= 0 || $deadline >= $period} {
+        error "measure: the deadline $deadline lies outside the cycle"
+    }
+    set start [crossing $times $clock [expr {$vdd / 2.0}] rise $edge]
+    set final [level [value_at $times $d [expr {$start + $period - 0.1e-9}]] $vdd]
+    if {$final eq "x"} {
+        return -code error -errorcode UNDECIDED "measure: undecided at the end of the cycle after $start"
+    }
+    if {$final != $expected} {
+        return -code error -errorcode WRONG "measure: took the wrong level in the cycle after $start"
+    }
+    if {[level [value_at $times $d [expr {$start + $deadline}]] $vdd] ne $expected} {
+        return late
+    }
+    return "in time"
+}
+
+# thresholds written by a bench as rows of period, code and one threshold a slice, in volts;
+# returns a dict keyed by period and code, each holding the list of thresholds
+proc measure::read_thresholds {path slices} {
+    if {![file readable $path]} {
+        error "measure: no thresholds at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set result [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match "#*" $line]} {
+            continue
+        }
+        if {[llength $line] != 2 + $slices} {
+            error "measure: $path line $number has [llength $line] fields, not [expr {2 + $slices}]"
+        }
+        foreach word $line {
+            if {![string is double -strict $word] || [string match -nocase *n* $word]} {
+                error "measure: $path line $number is not numeric: $line"
+            }
+        }
+        set period [format %.4g [lindex $line 0]]
+        set code [expr {int(round([lindex $line 1]))}]
+        dict set result $period $code [lrange $line 2 end]
+    }
+    if {[dict size $result] == 0} {
+        error "measure: $path holds no thresholds"
+    }
+    return $result
+}
+
+# take-over of the latch from the first stage: from clk at half supply at the slice to the
+# first of outp and outn at a quarter of the supply; returns the two times
+proc measure::takeover {times clock outp outn vdd from} {
+    set start [crossing $times $clock [expr {$vdd / 2.0}] rise $from]
+    set quarter [expr {$vdd / 4.0}]
+    set found {}
+    foreach output [list $outp $outn] {
+        if {![catch {crossing $times $output $quarter rise $start} at]} {
+            lappend found $at
+        }
+    }
+    if {[llength $found] == 0} {
+        error "measure: neither latch output rose after the clock edge at $start"
+    }
+    return [list $start [tcl::mathfunc::min {*}$found]]
+}
+
+# gain from two probes, each a pair of input and output, of unequal inputs
+proc measure::gain {input_a output_a input_b output_b} {
+    if {$input_a == $input_b} {
+        error "measure: a gain needs two unequal inputs"
+    }
+    return [expr {($output_a - $output_b) / double($input_a - $input_b)}]
+}
+
+# whole noise of a node from its density, by trapezoids over frequency
+proc measure::total_noise {frequencies densities} {
+    if {[llength $frequencies] != [llength $densities] || [llength $frequencies] < 2} {
+        error "measure: noise needs two equal lists of at least two points"
+    }
+    set total 0.0
+    set previous_frequency {}
+    foreach frequency $frequencies density $densities {
+        if {$density < 0} {
+            error "measure: negative noise density $density at $frequency Hz"
+        }
+        set power [expr {$density * $density}]
+        if {$previous_frequency ne ""} {
+            if {$frequency <= $previous_frequency} {
+                error "measure: frequencies must rise"
+            }
+            set total [expr {$total + 0.5 * ($power + $previous_power) * ($frequency - $previous_frequency)}]
+        }
+        set previous_frequency $frequency
+        set previous_power $power
+    }
+    return [expr {sqrt($total)}]
+}
