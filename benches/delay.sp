@@ -134,13 +134,13 @@ foreach clock_period 2n 1.4286n
 
     * bisection of the three slices together; code zero is resolved finer for its
     * threshold error, and the full codes start from a wider window since their step is
-    * known only roughly
+    * known only roughly (2 mV there moves the 10 mV overdrive by 1 mV at most)
     let half_window = 8m
     let resolution = 0.5m
     option reltol=1e-4
     if code ne 0
       let half_window = 12m
-      let resolution = 1m
+      let resolution = 2m
       option reltol=1e-3
     end
     let low = vector(3)
@@ -250,18 +250,16 @@ foreach clock_period 2n 1.4286n
     let threshold_15 = threshold[2]
     echo "$&period $&code $&threshold_1 $&threshold_8 $&threshold_15" >> thresholds.txt
 
-    * opposite previous decisions both ways, then a repeated decision of each polarity
+    * a rise and a fall after the opposite decision, each followed by a repeated decision
     option reltol=1e-3
-    let pattern = vector(7)
+    let pattern = vector(5)
     let pattern[0] = -1
     let pattern[1] = 1
-    let pattern[2] = -1
-    let pattern[3] = 1
-    let pattern[4] = 1
-    let pattern[5] = -1
-    let pattern[6] = -1
+    let pattern[2] = 1
+    let pattern[3] = -1
+    let pattern[4] = -1
     let step = 0
-    while step lt 7
+    while step lt 5
       let vp = 0.7 + (threshold[0] + pattern[step] * overdrive) / 2
       let vn = 0.7 - (threshold[0] + pattern[step] * overdrive) / 2
       alter vinp1 dc = $&vp
