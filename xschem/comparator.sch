@@ -66,19 +66,19 @@ C {lab_pin.sym} -280 130 0 0 {name=l31 lab=din}
 C {lab_pin.sym} -280 100 0 0 {name=l32 lab=vdd}
 T {as m7} -160 90 0 0 0.2 0.2 {}
 T {positive feedback} 700 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=M20 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=M20 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -630 0 0 {name=l33 lab=fs}
 C {lab_pin.sym} 680 -600 0 0 {name=l34 lab=din}
 C {lab_pin.sym} 720 -570 0 0 {name=l35 lab=dip}
 C {lab_pin.sym} 720 -600 0 0 {name=l36 lab=vdd}
 T {cross-coupled, regenerates dip - din once both have fallen a threshold below vdd} 840 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M21 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M21 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 0 {name=l37 lab=fs}
 C {lab_pin.sym} 680 -500 0 0 {name=l38 lab=dip}
 C {lab_pin.sym} 720 -470 0 0 {name=l39 lab=din}
 C {lab_pin.sym} 720 -500 0 0 {name=l40 lab=vdd}
 T {as m20} 840 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=M22 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=M22 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 680 -400 0 0 {name=l42 lab=cut}
 C {lab_pin.sym} 720 -370 0 0 {name=l43 lab=fs}
@@ -216,13 +216,13 @@ C {lab_pin.sym} 2680 -200 0 0 {name=l128 lab=outp}
 C {lab_pin.sym} 2720 -170 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 2720 -200 0 0 {name=l130 lab=vss}
 T {as m16} 2840 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=M18 l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=M18 l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -130 0 0 {name=l131 lab=outp}
 C {lab_pin.sym} 2680 -100 0 0 {name=l132 lab=dip}
 C {lab_pin.sym} 2720 -70 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 2720 -100 0 0 {name=l134 lab=vss}
 T {holds outp low against the tail until dip and din have fallen far, so the feedback has time to regenerate} 2840 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=M19 l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=M19 l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 0 {name=l135 lab=outn}
 C {lab_pin.sym} 2680 0 0 0 {name=l136 lab=din}
 C {lab_pin.sym} 2720 30 0 0 {name=l137 lab=vss}

@@ -11,7 +11,7 @@ C {opin.sym} -600 -280 0 0 {name=p4 lab=db}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=vss}
 T {set side} -300 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -400 0 0 {name=M1 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -400 0 0 {name=M1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -430 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -320 -400 0 0 {name=l2 lab=s}
 C {lab_pin.sym} -280 -370 0 0 {name=l3 lab=xs}
@@ -36,7 +36,7 @@ C {lab_pin.sym} -280 -20 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -280 -50 0 0 {name=l16 lab=vss}
 T {pulls db at once, sized against the keeper and the bump} -140 -60 0 0 0.2 0.2 {}
 T {reset side} 500 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M5 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 480 -400 0 0 {name=l18 lab=r}
 C {lab_pin.sym} 520 -370 0 0 {name=l19 lab=xr}
