@@ -110,17 +110,21 @@ foreach clock_period 2n 1.4286n
   let supply = v(vdd)[length(v(vdd)) - 1]
   let temperature = v(temperature)[length(v(temperature)) - 1]
 
-  * all three codes at 500 MHz; 700 MHz, code zero alone, only where its row is judged
-  * (tt at 27 C), since the rate and the stretch row need nothing else
+  * all three codes at 500 MHz at both temperature ends, and code zero alone at 700 MHz at
+  * 27 C and 1.2 V, where the stretch row is judged and no 500 MHz row is
   let codes = vector(3)
   let codes[0] = 0
   let codes[1] = 15
   let codes[2] = -15
-  let code_count = 1
+  let typical = abs(supply - 1.2) lt 1m and abs(temperature - 27) lt 0.5
+  let code_count = 3
   if period gt 1.9n
-    let code_count = 3
+    if typical
+      let code_count = 0
+    end
   else
-    if abs(supply - 1.2) gt 1m or abs(temperature - 27) gt 0.5
+    let code_count = 1
+    if typical eq 0
       let code_count = 0
     end
   end

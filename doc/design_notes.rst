@@ -34,8 +34,8 @@ Kickback through the mux
    trimmed by its logic at tt without mismatch (``make kickback``), then read normal-mode
    thresholds 3.3 mV above the ideal at slice 1, 0.6 mV at slice 8 and 3.3 mV below it at
    slice 15, which is at least 1.6, 0.2 and 2.1 mV beyond half a step of each slice's found
-   code. The outer slices miss the 1 mV budget (open, listed with the whole-quantizer trim
-   run that is to add this shift to the threshold error and drift).
+   code. This was measured before the tap pair got its own switch copies (below) and has
+   not been repeated since.
 
 Quad in triode
    A narrow drain switch left the quad in triode. The kick was smaller, but the noise rose
@@ -46,27 +46,86 @@ Slow regeneration at ss_cold
    the ss_cold delay grew to 0.57 to 0.66 ns. The latch tail is 8 um and the latch PMOS
    stronger.
 
-Latch offset
-   With the first sizing, the latch devices carried 2.7 and 3.7 times the input pair's
-   offset weight (about 35 mV estimated). The wide drain switch, M18 and M19 at 6 um by
-   0.3 um and the latch PMOS at 3 um by 0.2 um brought the measured sigma to 9.9 mV (20
-   fixed-seed samples, tt). This is still over the 5 mV budget, because a first stage that
-   stays linear over +-280 mV has a gain near one, so the latch offset reaches the input
-   almost unscaled. Larger latch devices gave about 7 mV but cost 0.2 ns at ss_cold or 40 %
-   more power. Note that the kit draws 3.9 mV um per device, so the quad alone gives
-   4.2 mV.
+No gain before the latch took over
+   The first cut's first stage gave 1.0 V/V at slice 8 and 0.8 to 1.1 V/V at the outer
+   slices from the input to dip - din when the first latch output reached a quarter of the
+   supply (development slice deck, tt). Its quad runs at about 0.35 V overdrive for the
+   outer slices' linearity, so gm/I_D is near 4 and a plain fall of dip and din cannot
+   reach a gain of 3. A cross-coupled PMOS pair on dip and din (M20, M21), after the
+   improved double-tail comparator of Babayan-Mashhadi and Lotfi (IEEE Trans. VLSI Systems
+   22(2), 2014), now regenerates dip - din once both have fallen a threshold below vdd, and
+   M18 and M19 hold the latch off until dip and din are lower. The noise bench reads 5.3
+   and 4.1 V/V (slice 8, worse outer slice) at ss_cold and -40 C, 5.1 and 4.4 at ss_cold
+   and 85 C, 12.5 and 12.4 at tt and -40 C, 42.6 and 29.8 at tt and 85 C, and 73 and 53 at
+   ff_hot and -40 C (``signoff sim ... noise``). At ff_hot and 85 C the first stage has
+   latched before the take-over and the figure, about 300, is a large-signal ratio.
 
-Slow at 1.08 V and -40 C (open)
-   After the clock tree was mended, the comparator still takes 0.91 to 0.96 ns from the
-   clock pin to code at ss_cold and -40 C, over the 0.85 ns allowed, and slice 1 took the
-   wrong level in a repeated decision at 10 mV (``signoff sim ... delay --corner ss_cold``).
-   The staircase bench at ss_cold read 7 codes still between levels 0.85 ns after the clock
-   (``signoff sim ... staircase --corner ss_cold``). The same weakness shows at tt: without
-   mismatch, slice 15's trimmed threshold moves by +6.6 mV at 1.08 V and -40 C, the largest
-   move of the four drift conditions, and with mismatch the drift reached 14.1 mV in sample 6
-   (``signoff sim ... trim --corner tt``). At this end the first stage integrates quickly
-   while the latch is weak, so the second stage gains little before dip and din have
-   fallen. The corners are not closed yet, and these rows stand in the pending list.
+Feedback current after the decision
+   With the pair's sources on vdd, the side held high kept drawing its quad's current
+   through its feedback device until clk fell: three slices drew 910 uA against 449 uA for
+   the first cut (development slice deck, tt). A PMOS (M22) now cuts the pair's common
+   source as soon as either latch output has risen, through skewed inverters and a NAND.
+   Cutting each device by its own latch output instead let the side that had fallen
+   recharge the other, and the comparator oscillated within the cycle. The cut saves about
+   a tenth of the increase, because most of the extra current flows through the pair while
+   it regenerates.
+
+Incomplete reset at ss_cold
+   With the feedback pair's drains on dip and din, the 1 um reset PMOS left din 15 mV short
+   of vdd at ss_cold and -40 C, the next decision followed the last one and the memory
+   reached 22 to 49 mV (development slice deck). The reset devices are 2 um in two fingers.
+
+Cross-coupled NMOS instead of PMOS
+   A StrongARM-like pair of cross-coupled NMOS between the drain switches and dip and din
+   pushed the quad into triode and, without the PMOS pair, gave 1.0 V/V; with both pairs
+   the common mode hung near 0.6 V, the delay from the clock grew from 0.45 to 0.55 ns and
+   the memory to 5 to 9 mV at tt (development slice deck). It was dropped.
+
+Offset of the feedback pair
+   A 2 mV step on one gate moved slice 8's threshold by 1.8 mV for a quad device, 2.8 mV
+   for a feedback device, 1.1 mV for M18 and 0.8 mV for M14, and by nothing measurable for
+   the reset devices, drain switches and latch NMOS (development slice deck, tt, with the
+   feedback pair at 8 um). The feedback pair regenerates with more transconductance than
+   the quad has, so its mismatch outweighs the quad's, and with the pair at 8 um the
+   untrimmed sigma was 7.7, 8.7 and 8.8 mV at slices 1, 8 and 15 (12 fixed-seed samples,
+   tt), against 8.1, 8.4 and 4.8 mV for the first cut in 6 samples. A longer pair
+   (10 um at 0.2 um) with a quad of 5 um by 1.4 um lowered the gain to 1.4 to 1.7 V/V at tt
+   and slowed ss_cold to 0.87 to 1.05 ns from the clock driver; a quad of 5 um by 1.4 um
+   alone gave 2.2 to 2.8 V/V at tt and 0.72 to 0.77 ns at ss_cold (development slice deck).
+   The final pair (12 um), which the speed at ss_cold needs, gives 7.9, 8.0 and 10.4 mV
+   at slices 1, 8 and 15, at most 26.4 mV in one sample (20 fixed-seed samples, tt,
+   development slice deck), so the 5 mV budget is missed. A better-matched pair must be
+   longer and so heavier on dip and din, which the ss_cold delay does not allow.
+
+Outer thresholds pulled in (design review V8)
+   The tap pair sits on the ladder while the signal pair sits behind the mux, so the quad's
+   kick reached the two pairs differently, and the dummies' share of it moved with the
+   corner. Dummies of 0.5, 1 and 1.5 um put slice 15 at -4.1, +1.9 and +6.4 mV from 280 mV
+   at tt, +3.1, +7.1 and +11.9 mV at ss_cold and -40 C, and -5.9 and -0.9 mV (0.5 and 1 um)
+   at ff_hot (development slice deck), so no single width served all corners. Each tap
+   input now passes through an always-on copy of the mux's normal-path switch (M31 to M34),
+   so that both pairs are kicked through the same impedance. The delay bench reads at most
+   0.375 mV at ss_cold, 0.875 mV at tt and 0.875 mV at ff_hot, at both temperature ends
+   (``signoff sim ... delay``). The copies must follow the mux's switch if it is resized.
+
+Slow at 1.08 V
+   The first cut took 0.91 to 0.96 ns from the clock pin to code at ss_cold and -40 C. With
+   the feedback pair at 8 um it took 0.867 ns at -40 C and 0.923 ns at 85 C, the worst cases
+   all at the full trim codes, where one side carries the whole array (code 0 took 0.78 to
+   0.80 ns at 85 C). A 12 um pair and a smaller trim unit gave 0.765 and 0.871 ns. M18 and
+   M19 at 6 um instead of 8 um, which take less of dip and din's capacitance, and the trim
+   unit resized to match gave 0.740 and 0.797 ns (``signoff sim ... delay --corner
+   ss_cold``). The 0.75 ns target is met at -40 C and missed by 47 ps at 85 C. A stronger
+   latch (M14 and M15 at 0.13 um) took 45 ps off at -40 C in the development deck but let
+   the latch take over so early that the gain at ss_cold and 85 C fell to 1.0 to 1.4 V/V
+   (``signoff sim ... noise``), so it was not kept.
+
+Wire loads in the leaf cells (design review V7)
+   The comparator and trim array schematics carried their own cparasitic estimates, which
+   an extracted slice would count twice. The estimates on dip, din, outp, outn, the inputs
+   and the clocks now sit on those nodes in the slice's SPICE level, with the same totals.
+   The estimates on xp, xn, nd and tl (0.5 to 1 fF each) could not be reached from there and
+   were dropped, since the extraction carries them once the slice is drawn.
 
 Trim array
 ----------
@@ -81,6 +140,21 @@ Unit step too large
    slice 8 at tt, and the half unit is the difference between a 0.165 um and a 0.13 um
    device.
 
+Unit step too small behind the regenerating first stage
+   With the feedback pair and the heavier dip and din, the 0.15 um unit moved slice 8 by
+   12.4 mV at full code at tt (delay bench, tt). The unit width followed each change of the
+   comparator: 0.43 um gave 30.6 to 37.3 mV at tt, 0.38 um gave 23.1 to 23.4 mV at slice 8
+   at ss_cold and -40 C, and the final 0.34 um gives 30.6 to 30.9 mV at slice 8 and 34.9 to
+   35.6 mV at the outer slices at tt (2.05 and at most 2.37 mV a step), and 24.6 to 24.9 mV
+   at slice 8 and 28.9 to 31.1 mV at the outer slices at ss_cold and -40 C (delay bench).
+   The half unit keeps its two lengths at the new width.
+
+The full codes are the slowest
+   At full code one side carries the whole array, and at ss_cold and 85 C the full codes
+   took up to 120 ps longer than code 0. The smaller unit that the lighter dip and din
+   allowed brought the worst case to 0.797 ns (see the comparator's note on speed at
+   1.08 V).
+
 SR latch
 --------
 
@@ -89,14 +163,23 @@ Plain NOR latch too slow
    because that output rises through two series PMOS onto the DAC line. The latch is now a
    weak cross-coupled keeper overdriven on each side by a direct NMOS and an
    inverter-driven PMOS, so it is set and reset like the NOR latch of the plan but no
-   input drives a series PMOS stack. It takes 122.7 ps at ss_cold, over its 0.10 ns share,
-   and the clock tree's 168.9 ps leaves the pair within their joint 0.30 ns.
+   input drives a series PMOS stack. It took 122.7 ps at ss_cold, over its 0.10 ns share.
 
 Held output disturbed by the comparator's bump
    With the input inverter at half-supply trip, a 0.65 V common-mode bump on both inputs
-   lifted the held-low output by 0.31 V at tt. The input inverter is now skewed (0.5 um
-   NMOS, 1.2 um PMOS) to trip at 0.63 V, which left 38 mV for a 0.65 V bump. A 0.7 V bump
-   still upsets it at tt.
+   lifted the held-low output by 0.31 V at tt. The input inverter was skewed (0.5 um NMOS,
+   1.2 um PMOS) to trip at 0.63 V, which left 38 mV for a 0.65 V bump. A 0.7 V bump still
+   upset it at tt.
+
+Slow behind the new comparator
+   The comparator's outputs now rise more slowly at the end of a decision at ss_cold, and
+   the latch added about 135 ps after outp reached half the supply (development deck with
+   the clock tree, ss_cold and -40 C). PMOS drivers of 4 um, direct NMOS of 1.2 um and
+   input inverters of 1.8 um by 0.75 um took 17 ps off the delay bench's worst case at
+   ss_cold and -40 C, and input PMOS of 1.2 um, which bring the trip nearer mid-supply, about
+   9 ps more (development slice deck). The comparator's outputs now rise to only about
+   0.45 V together before one falls back, and the delay bench counts no disturbed held
+   output at any corner.
 
 Clock tree
 ----------
@@ -121,6 +204,13 @@ Slow clkb at ss_cold reversed the outer slices
    (5 times), and the branch stages three times their width. The clkb edge became 74 ps,
    clk and clkb arrive 19 ps apart, and slice 1 switched once, between -280 and -260 mV
    (development decks from the delay bench's circuit at ss_cold, -40 C and 1.08 V).
+
+Wire loads in the tree's schematic
+   The tree was one schematic with its spine, branch and stub wires inside. It is now
+   assembled in SPICE from three leaf cells (a branch, a three-slice branch and a slice
+   buffer), with the wires in that level, so that the cells can be drawn without them. The
+   tree still takes 165 ps from the clk pin to a slice's clk at ss_cold and -40 C
+   (development deck with the tree).
 
 Ladder
 ------

@@ -33,27 +33,28 @@ if {[catch {
     fail $message
 }
 
-# thresholds at code 0 and 500 MHz, against (k - 8) x 40 mV at the inputs
-if {![dict exists $thresholds 2e-09 0]} {
-    fail "thresholds.txt holds no code 0 at 500 MHz"
-}
-set errors {}
-foreach slice $slices value [dict get $thresholds 2e-09 0] {
-    set error [expr {1e3 * ($value - ($slice - 8) * 0.04)}]
-    puts [format "threshold_error_%d_mv = %.3f" $slice $error]
-    if {$slice != 8} {
-        lappend errors $error
+# thresholds at code 0 and 500 MHz, against (k - 8) x 40 mV at the inputs, and the trim
+# reach of the full codes; a run at 27 C and 1.2 V makes the 700 MHz figures alone
+if {[dict exists $thresholds 2e-09]} {
+    if {![dict exists $thresholds 2e-09 0]} {
+        fail "thresholds.txt holds no code 0 at 500 MHz"
     }
-}
-puts [format "threshold_error_mv = %.3f" [expr {abs([lindex [measure::worst $errors] 0])}]]
-
-# trim reach of the full codes from code 0
-foreach code {15 -15} {
-    if {![dict exists $thresholds 2e-09 $code]} {
-        fail "thresholds.txt holds no code $code at 500 MHz"
+    set errors {}
+    foreach slice $slices value [dict get $thresholds 2e-09 0] {
+        set error [expr {1e3 * ($value - ($slice - 8) * 0.04)}]
+        puts [format "threshold_error_%d_mv = %.3f" $slice $error]
+        if {$slice != 8} {
+            lappend errors $error
+        }
     }
-    foreach slice $slices zero [dict get $thresholds 2e-09 0] value [dict get $thresholds 2e-09 $code] {
-        puts [format "trim_shift_%d_%s_mv = %.2f" $slice [expr {$code < 0 ? "m15" : "p15"}] [expr {1e3 * ($value - $zero)}]]
+    puts [format "threshold_error_mv = %.3f" [expr {abs([lindex [measure::worst $errors] 0])}]]
+    foreach code {15 -15} {
+        if {![dict exists $thresholds 2e-09 $code]} {
+            fail "thresholds.txt holds no code $code at 500 MHz"
+        }
+        foreach slice $slices zero [dict get $thresholds 2e-09 0] value [dict get $thresholds 2e-09 $code] {
+            puts [format "trim_shift_%d_%s_mv = %.2f" $slice [expr {$code < 0 ? "m15" : "p15"}] [expr {1e3 * ($value - $zero)}]]
+        }
     }
 }
 
@@ -71,8 +72,11 @@ foreach line $schedule {
         lappend rates $rate
     }
 }
-if {500 ni $rates} {
-    fail "the schedule holds no delay events at 500 MHz"
+if {[llength $rates] == 0} {
+    fail "the schedule holds no delay events"
+}
+if {[dict exists $thresholds 2e-09] != (500 in $rates)} {
+    fail "the thresholds and the schedule disagree on the 500 MHz run"
 }
 
 # columns: time, clk at the pin, then d and db of slices 1, 8 and 15
@@ -135,7 +139,9 @@ foreach line $schedule {
     }
 }
 
-puts [format "delay_ns = %.4f" [expr {1e9 * [lindex [measure::worst $delays(500)] 0]}]]
+if {500 in $rates} {
+    puts [format "delay_ns = %.4f" [expr {1e9 * [lindex [measure::worst $delays(500)] 0]}]]
+}
 if {700 in $rates} {
     puts [format "delay_700_ns = %.4f" [expr {1e9 * [lindex [measure::worst $delays(700)] 0]}]]
 }
