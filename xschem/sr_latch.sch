@@ -16,13 +16,13 @@ C {lab_pin.sym} -280 -430 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -320 -400 0 0 {name=l2 lab=s}
 C {lab_pin.sym} -280 -370 0 0 {name=l3 lab=xs}
 C {lab_pin.sym} -280 -400 0 0 {name=l4 lab=vdd}
-T {strong against the n, lifts the trip above the output bump} -140 -410 0 0 0.2 0.2 {}
+T {stronger than the n, trip near mid-supply, above the outputs' common bump} -140 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=M2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -330 0 0 {name=l5 lab=xs}
 C {lab_pin.sym} -320 -300 0 0 {name=l6 lab=s}
 C {lab_pin.sym} -280 -270 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -280 -300 0 0 {name=l8 lab=vss}
-T {weak for the high trip, still pulls the boost gate in time} -140 -310 0 0 0.2 0.2 {}
+T {pulls the driver gate down soon after s rises} -140 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -150 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -180 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -320 -150 0 0 {name=l10 lab=xs}
