@@ -93,9 +93,13 @@ Offset of the feedback pair
    and slowed ss_cold to 0.87 to 1.05 ns from the clock driver; a quad of 5 um by 1.4 um
    alone gave 2.2 to 2.8 V/V at tt and 0.72 to 0.77 ns at ss_cold (development slice deck).
    The final pair (12 um), which the speed at ss_cold needs, gives 7.9, 8.0 and 10.4 mV
-   at slices 1, 8 and 15, at most 26.4 mV in one sample (20 fixed-seed samples, tt,
-   development slice deck), so the 5 mV budget is missed. A better-matched pair must be
-   longer and so heavier on dip and din, which the ss_cold delay does not allow.
+   at slices 1, 8 and 15 at tt, at most 26.4 mV in one sample, and 6.7, 6.1 and 10.1 mV at
+   ss_cold and -40 C, at most 23.1 mV (20 fixed-seed samples each, development slice deck).
+   The 5 mV budget is missed, and the full code (24.6 mV at slice 8 and 29.4 mV at slice 15
+   at ss_cold) covers every sample but not four sigma at slice 15. A better-matched pair
+   must be longer and so heavier on dip and din, which the ss_cold delay does not allow.
+   Without trim, the thresholds of two samples moved by at most 3.7 mV from 27 C and 1.2 V
+   to -40 C and 1.08 V or 85 C and 1.32 V (development slice deck, tt).
 
 Outer thresholds pulled in (design review V8)
    The tap pair sits on the ladder while the signal pair sits behind the mux, so the quad's
