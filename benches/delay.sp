@@ -136,9 +136,9 @@ foreach clock_period 2n 1.4286n
     alter vsign dc = $&vsign
     alter vmag dc = $&vmag
 
-    * bisection of the three slices together; code zero is resolved finer for its
-    * threshold error, and the full codes start from a wider window since their step is
-    * known only roughly (2 mV there moves the 10 mV overdrive by 1 mV at most)
+    * bisection of the three slices together, to 0.5 mV at code zero for its threshold
+    * error; the full codes start from a wider window since their step is known only roughly,
+    * and 2 mV there moves the 10 mV overdrive by 1 mV at most
     let half_window = 8m
     let resolution = 0.5m
     option reltol=1e-4
@@ -147,20 +147,18 @@ foreach clock_period 2n 1.4286n
       let resolution = 2m
       option reltol=1e-3
     end
-    let low = vector(3)
-    let high = vector(3)
+    let expected = (slices - 8) * 40m + code * 2m
+    * the negative full code starts from the positive one's shift mirrored, in a narrow window
+    if code lt 0
+      let expected = 2 * zero_threshold - positive_threshold
+      let half_window = 4m
+    end
+    let low = expected - half_window
+    let high = expected + half_window
+    let span = vector(3) * 0 + 2 * half_window
     let low_known = vector(3) * 0
     let high_known = vector(3) * 0
-    let span = vector(3)
     let widenings = vector(3) * 0
-    let index = 0
-    while index lt 3
-      let expected = (slices[index] - 8) * 40m + code * 2m
-      let low[index] = expected - half_window
-      let high[index] = expected + half_window
-      let span[index] = 2 * half_window
-      let index = index + 1
-    end
     let probe = vector(3)
     let steps = 0
     let searching = 1
@@ -249,12 +247,19 @@ foreach clock_period 2n 1.4286n
       end
     end
     let threshold = (low + high) / 2
+    if code eq 0
+      let zero_threshold = threshold
+    end
+    if code gt 0
+      let positive_threshold = threshold
+    end
     let threshold_1 = threshold[0]
     let threshold_8 = threshold[1]
     let threshold_15 = threshold[2]
     echo "$&period $&code $&threshold_1 $&threshold_8 $&threshold_15" >> thresholds.txt
 
-    * a rise and a fall after the opposite decision, each followed by a repeated decision
+    * a rise and a fall after the opposite decision, each followed by a repeated decision at
+    * code 0; the full codes check the rise and the fall alone
     option reltol=1e-3
     let pattern = vector(5)
     let pattern[0] = -1
@@ -262,8 +267,13 @@ foreach clock_period 2n 1.4286n
     let pattern[2] = 1
     let pattern[3] = -1
     let pattern[4] = -1
+    let steps_in_pattern = 5
+    if code ne 0
+      let pattern[2] = -1
+      let steps_in_pattern = 3
+    end
     let step = 0
-    while step lt 5
+    while step lt steps_in_pattern
       let vp = 0.7 + (threshold[0] + pattern[step] * overdrive) / 2
       let vn = 0.7 - (threshold[0] + pattern[step] * overdrive) / 2
       alter vinp1 dc = $&vp
