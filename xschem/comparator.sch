@@ -137,60 +137,3 @@ C {lab_pin.sym} 720 90 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 680 60 0 0 {name=l77 lab=din}
 C {lab_pin.sym} 720 60 0 0 {name=l78 lab=vss}
 T {as m18} 840 50 0 0 0.2 0.2 {}
-T {wire loads} 700 180 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 700 280 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 250 0 0 {name=l79 lab=dip}
-C {lab_pin.sym} 700 310 0 0 {name=l80 lab=vss}
-T {dip route, 20 um} 760 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 280 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 250 0 0 {name=l81 lab=din}
-C {lab_pin.sym} 1100 310 0 0 {name=l82 lab=vss}
-T {din route, 20 um} 1160 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 380 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 700 350 0 0 {name=l83 lab=xp}
-C {lab_pin.sym} 700 410 0 0 {name=l84 lab=vss}
-T {5 um} 760 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 380 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1100 350 0 0 {name=l85 lab=xn}
-C {lab_pin.sym} 1100 410 0 0 {name=l86 lab=vss}
-T {5 um} 1160 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 480 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 700 450 0 0 {name=l87 lab=outp}
-C {lab_pin.sym} 700 510 0 0 {name=l88 lab=vss}
-T {10 um} 760 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 480 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1100 450 0 0 {name=l89 lab=outn}
-C {lab_pin.sym} 1100 510 0 0 {name=l90 lab=vss}
-T {10 um} 1160 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 580 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 700 550 0 0 {name=l91 lab=nd}
-C {lab_pin.sym} 700 610 0 0 {name=l92 lab=vss}
-T {10 um} 760 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 580 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1100 550 0 0 {name=l93 lab=tl}
-C {lab_pin.sym} 1100 610 0 0 {name=l94 lab=vss}
-T {5 um} 1160 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 680 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 700 650 0 0 {name=l95 lab=inp}
-C {lab_pin.sym} 700 710 0 0 {name=l96 lab=vss}
-T {10 um} 760 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 680 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1100 650 0 0 {name=l97 lab=inn}
-C {lab_pin.sym} 1100 710 0 0 {name=l98 lab=vss}
-T {10 um} 1160 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 780 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 700 750 0 0 {name=l99 lab=refp}
-C {lab_pin.sym} 700 810 0 0 {name=l100 lab=vss}
-T {10 um} 760 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 780 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1100 750 0 0 {name=l101 lab=refn}
-C {lab_pin.sym} 1100 810 0 0 {name=l102 lab=vss}
-T {10 um} 1160 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 880 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 850 0 0 {name=l103 lab=clk}
-C {lab_pin.sym} 700 910 0 0 {name=l104 lab=vss}
-T {clk spine in the cell, 20 um} 760 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 880 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 850 0 0 {name=l105 lab=clkb}
-C {lab_pin.sym} 1100 910 0 0 {name=l106 lab=vss}
-T {clkb spine in the cell, 20 um} 1160 870 0 0 0.2 0.2 {}

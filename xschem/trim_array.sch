@@ -350,12 +350,3 @@ C {lab_pin.sym} 1120 640 0 0 {name=l214 lab=hn}
 C {lab_pin.sym} 1080 610 0 0 {name=l215 lab=dip}
 C {lab_pin.sym} 1120 610 0 0 {name=l216 lab=vss}
 T {as m48} 1240 600 0 0 0.2 0.2 {}
-T {wire loads} 1100 780 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 880 0 0 {name=C1 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 1100 850 0 0 {name=l217 lab=dip}
-C {lab_pin.sym} 1100 910 0 0 {name=l218 lab=vss}
-T {dip through the array, 15 um} 1160 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 880 0 0 {name=C2 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 1500 850 0 0 {name=l219 lab=din}
-C {lab_pin.sym} 1500 910 0 0 {name=l220 lab=vss}
-T {din through the array, 15 um} 1560 870 0 0 0.2 0.2 {}
