@@ -57,3 +57,25 @@ conversion-ss-cold: build
 
 clean:
 	rm -rf build
+
+# the drawn slice: Magic's GDS, then the rppd marker that Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+layout: build/gds/slice.gds build/netlist/slice.spice
+
+build/netlist/slice.spice: xschem/comparator.sch xschem/trim_array.sch xschem/sr_latch.sch
+
+build/gds/slice_magic.gds: layout/slice.tcl
+	@mkdir -p $(@D) && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl < /dev/null > build/gds/slice_magic.log 2>&1 || { tail -20 build/gds/slice_magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/slice_magic.log; echo "magic wrote no layout"; exit 1; }
+
+build/gds/slice.gds: build/gds/slice_magic.gds layout/extblock.py
+	$(PYTHON_EXE) layout/extblock.py $< $@
+
+# the plot in the design notes
+layout-plot: build/gds/slice.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/slice_layout.png 900
