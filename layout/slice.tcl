@@ -109,16 +109,16 @@ set rows {
 # horizontal tracks of each channel, nearest the row first; nets in one entry share a
 # track and must not overlap
 set tracks {
-    latch_p.gate {outp outn xs xr d db}
+    latch_p.gate {{outp outn} {xs xr} d db}
     latch_p.sd   {{xs xr} {d db} vdd}
-    latch_n.gate {outp outn d db}
+    latch_n.gate {{outp outn} d db}
     latch_n.sd   {{xs xr} d db vss}
-    comp_p.gate  {clk clkb outn outp}
+    comp_p.gate  {clk outn outp clkb}
     comp_p.sd    {{dip din} {outp outn} tl vdd}
-    comp_n.gate  {outn outp {dip din} clk}
+    comp_n.gate  {{dip din} clk outn outp clk}
     comp_n.sd    {{dip din} {xp xn} {outp outn} vss}
     quad.gate    {inp refn refp inn vss clkb}
-    quad.sd      {xp xn nd vss}
+    quad.sd      {vss xp xn vss nd}
     caps.gate    {{dip din}}
     caps.sd      {{cp0 cn0} {cp1 cn1} {cp2 cn2} {cp3 cn3} hp hn vss}
     trim_p.gate  {mag0 mag1 mag2 mag3 trim_en sign signb}
@@ -127,10 +127,21 @@ set tracks {
     trim_n.sd    {{cp0 cn0} {cp1 cn1} {cp2 cn2} {cp3 cn3} {hp hn} {mcp0 mcp1 mcp2 mcp3 mhp mcn0 mcn1 mcn2 mcn3 mhn} signb vss}
 }
 
-# vertical columns joining the channels, from the cell outward on each side
+# vertical columns joining the channels; each left column has its mirror image on the
+# right, and a net without a mirror partner has a column on both sides, so that every
+# wire near dip has its twin near din. The comparator's own nets run over the devices
+# next to the axis, to keep their tracks short; the rest run beside the rows
 set columns {
-    left  {dip xp outp xs d cp0 cp1 cp2 cp3 hp signb inp refn clk mag0 mag1 mag2 mag3 vss}
-    right {din xn outn xr db cn0 cn1 cn2 cn3 hn sign inn refp clkb trim_en vdd}
+    inner_left  {dip outp xp xs d clk clkb inp refn}
+    inner_right {din outn xn xr db clk clkb inn refp}
+    outer_left  {cp0 cp1 cp2 cp3 hp signb mag0 mag1 mag2 mag3 trim_en vdd vss}
+    outer_right {cn0 cn1 cn2 cn3 hn sign mag0 mag1 mag2 mag3 trim_en vdd vss}
+}
+
+# pairs on tracks of their own whose tracks are drawn equally long, because a difference
+# in their capacitance is a difference in the first stage's charge sharing
+set matched {
+    quad.sd {xp xn}
 }
 
 set ports {inp inn refp refn clk clkb sign mag0 mag1 mag2 mag3 trim_en d db vdd vss}
@@ -409,17 +420,17 @@ foreach {row plan} $rows {
     set row_right [expr {max($row_right, $right_end)}]
 }
 
-# columns
+# columns, placed alike on both sides of the axis
+set extent [expr {max(-$row_left, $row_right) + $column_margin}]
 set column_x {}
-set index 0
-foreach net [dict get $columns left] {
-    dict set column_x $net [expr {$row_left - $column_margin - $index * $pitch}]
-    incr index
-}
-set index 0
-foreach net [dict get $columns right] {
-    dict set column_x $net [expr {$row_right + $column_margin + $index * $pitch}]
-    incr index
+foreach {group start} [list inner [expr {$device_gap + $pitch}] outer $extent] {
+    foreach {side sign} {left -1 right 1} {
+        set index 0
+        foreach net [dict get $columns ${group}_$side] {
+            dict lappend column_x $net [expr {$sign * ($start + $index * $pitch)}]
+            incr index
+        }
+    }
 }
 
 # channel tracks: a metal3 drop from every terminal, a metal4 track, and on to the
@@ -431,6 +442,19 @@ foreach {channel entries} $tracks {
         fail "channel $channel has no terminals"
     }
     set sign [expr {[string match *.gate $channel] ? 1 : -1}]
+    set reach {}
+    if {[dict exists $matched $channel]} {
+        set xs {}
+        foreach stub [dict get $stubs $channel] {
+            if {[lindex $stub 0] in [dict get $matched $channel]} {
+                lappend xs [lindex $stub 1]
+            }
+        }
+        foreach net [dict get $matched $channel] {
+            lappend xs {*}[dict get $column_x $net]
+        }
+        set reach [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
     set placed {}
     set index 0
     foreach entry $entries {
@@ -453,22 +477,31 @@ foreach {channel entries} $tracks {
                 fail "net $net has a track in $channel but no terminal there"
             }
             if {[dict exists $column_x $net]} {
-                set x [dict get $column_x $net]
-                lappend xs $x
-                square metal4 $x $track_y $landing
-                via_at via4 $x $track_y
-                square metal5 $x $track_y $landing
+                foreach x [dict get $column_x $net] {
+                    lappend xs $x
+                    square metal4 $x $track_y $landing
+                    via_at via4 $x $track_y
+                    square metal5 $x $track_y $landing
+                }
                 dict lappend column_ends $net $track_y
+            }
+            if {[dict exists $matched $channel] && $net in [dict get $matched $channel]} {
+                lappend xs {*}$reach
             }
             set low [expr {[tcl::mathfunc::min {*}$xs] - $landing / 2}]
             set high [expr {[tcl::mathfunc::max {*}$xs] + $landing / 2}]
+            if {$high - $low < 2 * $landing} {
+                set middle [expr {($low + $high) / 2}]
+                set low [expr {$middle - $landing}]
+                set high [expr {$middle + $landing}]
+            }
             foreach span $spans {
                 if {$low < [lindex $span 1] + 0.3 && $high > [lindex $span 0] - 0.3} {
                     fail "nets on one track of $channel overlap: $entry"
                 }
             }
             lappend spans [list $low $high]
-            rect metal4 $low [expr {$track_y - $wire / 2}] $high [expr {$track_y + $wire / 2}]
+            rect metal4 $low [expr {$track_y - $landing / 2}] $high [expr {$track_y + $landing / 2}]
             lappend placed $net
             dict lappend channels_of $net $channel
         }
@@ -485,9 +518,10 @@ foreach {net ends} $column_ends {
     if {[llength $ends] < 2 && $net ni $ports} {
         fail "column of $net joins nothing"
     }
-    set x [dict get $column_x $net]
-    rect metal5 [expr {$x - $wire / 2}] [expr {[tcl::mathfunc::min {*}$ends] - $pitch / 2}] \
-        [expr {$x + $wire / 2}] [expr {[tcl::mathfunc::max {*}$ends] + $pitch / 2}]
+    foreach x [dict get $column_x $net] {
+        rect metal5 [expr {$x - $wire / 2}] [expr {[tcl::mathfunc::min {*}$ends] - $pitch / 2}] \
+            [expr {$x + $wire / 2}] [expr {[tcl::mathfunc::max {*}$ends] + $pitch / 2}]
+    }
 }
 foreach {net used} $channels_of {
     if {[llength [lsort -unique $used]] > 1 && ![dict exists $column_x $net]} {
@@ -502,7 +536,7 @@ foreach net $ports {
         fail "port $net has no column"
     }
     set ends [dict get $column_ends $net]
-    set x [dict get $column_x $net]
+    set x [lindex [dict get $column_x $net] 0]
     set y [expr {([tcl::mathfunc::min {*}$ends] + [tcl::mathfunc::max {*}$ends]) / 2.0}]
     square metal5 $x $y $landing
     box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
