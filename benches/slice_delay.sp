@@ -231,6 +231,13 @@ while code_index lt 2
   let code_index = code_index + 1
 end
 
+* one more cycle, so that the last decision has a next clock edge to be held against
+let pause_index = pause_index + 1
+let pause = 1.025n + pause_index * period + offset
+delete all
+stop when time > $&pause
+resume
+
 set wr_singlescale
 wrdata waves.txt v(xs1.clk) v(d1) v(db1) v(xs8.clk) v(d8) v(db8) v(xs15.clk) v(d15) v(db15)
 .endc

@@ -98,8 +98,8 @@ set rows {
     latch_n  {{}              {l_m2 l_m4 l_m10}               {l_m6 l_m8 l_m12}}
     comp_p   {c_m13           {c_m14 c_m7}                    {c_m15 c_m8}}
     comp_n   {{}              {c_m16 c_m18 c_m5}              {c_m17 c_m19 c_m6}}
-    quad     {c_quad          {c_m12 c_m9 c_r1}               {c_m11 c_m10}}
     caps     {{}              {t_m43 t_m44 t_m45 t_m46 t_m47 t_m54} {t_m49 t_m50 t_m51 t_m52 t_m53 t_m48}}
+    quad     {c_quad          {c_m12 c_m9 c_r1}               {c_m11 c_m10}}
     trim_p   {t_m1            {t_m3 t_m4 t_m7 t_m8 t_m11 t_m12 t_m15 t_m16 t_m35 t_m36}
                               {t_m19 t_m20 t_m23 t_m24 t_m27 t_m28 t_m31 t_m32 t_m39 t_m40}}
     trim_n   {t_m2            {t_m5 t_m6 t_m9 t_m10 t_m13 t_m14 t_m17 t_m18 t_m37 t_m38}

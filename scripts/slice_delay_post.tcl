@@ -43,11 +43,13 @@ proc slice_delay::read_schedule {path} {
     return $events
 }
 
-# delay from the slice's own clk pin to the later of d and db, for every event; a
-# decision that settles on the wrong level is an error, not a delay
+# delay from the slice's own clk pin to the later of d and db, for every event. A
+# decision that settles on the wrong level is an error; one not made before the next
+# clock edge is counted as the whole cycle, a bound that fails any delay limit
 proc slice_delay::delays {events waves vdd} {
     variable columns
     set times [measure::column $waves 0]
+    set half [expr {$vdd / 2.0}]
     set result {}
     foreach event $events {
         lassign $event kind slice code edge
@@ -56,18 +58,25 @@ proc slice_delay::delays {events waves vdd} {
         set d [measure::column $waves $d_column]
         set db [measure::column $waves $db_column]
         set from [expr {$edge - 0.2e-9}]
-        if {[catch {measure::clock_to_code $times $clock $d $db $vdd $from} delay]} {
+        if {[catch {measure::crossing $times $clock $half rise $from} pin]} {
+            error "slice_delay: slice $slice code $code at $edge: $pin"
+        }
+        if {[catch {measure::crossing $times $clock $half rise [expr {$pin + 0.2e-9}]} next]} {
+            set next {}
+        }
+        set decided [expr {![catch {measure::clock_to_code $times $clock $d $db $vdd $from} delay]}]
+        if {$next ne "" && (!$decided || $pin + $delay > $next)} {
+            lappend result [list $slice $code $kind [expr {$next - $pin}] late]
+            continue
+        }
+        if {!$decided} {
             error "slice_delay: slice $slice code $code at $edge: $delay"
         }
-        # a decision must be made within its own cycle, and its level is read 0.25 ns
-        # after d and db have crossed, once they have settled
-        set pin [measure::crossing $times $clock [expr {$vdd / 2.0}] rise $from]
-        if {![catch {measure::crossing $times $clock [expr {$vdd / 2.0}] rise [expr {$pin + 0.2e-9}]} next]
-                && $pin + $delay > $next} {
-            error "slice_delay: slice $slice code $code at $edge: no decision within the cycle"
-        }
         set after [expr {$pin + $delay + 0.25e-9}]
-        if {[measure::level [measure::value_at $times $d $after] $vdd] != ($kind > 0)} {
+        if {[catch {measure::value_at $times $d $after} level]} {
+            error "slice_delay: slice $slice code $code at $edge: $level"
+        }
+        if {[measure::level $level $vdd] != ($kind > 0)} {
             error "slice_delay: slice $slice code $code at $edge: d took the wrong level"
         }
         lappend result [list $slice $code $kind $delay]
@@ -86,7 +95,10 @@ proc slice_delay::main {} {
     set waves [measure::read_table [file join $env(SIGNOFF_DIR) waves.txt] 10]
     set values {}
     foreach entry [delays $events $waves $env(SIGNOFF_VDD)] {
-        lassign $entry slice code kind delay
+        lassign $entry slice code kind delay late
+        if {$late ne ""} {
+            puts [format "note: slice %d code %d: no decision within the cycle, counted as %.4f ns" $slice [expr {int($code)}] [expr {1e9 * $delay}]]
+        }
         puts [format "delay_%d_%s_%d_%s = %.4f" $slice [expr {$code < 0 ? "m" : "p"}] [expr {abs(int($code))}] \
             [expr {$kind > 0 ? "rise" : "fall"}] [expr {1e9 * $delay}]]
         lappend values $delay

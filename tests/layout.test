@@ -36,7 +36,7 @@ test delay-1 {each delay runs from the pin edge to the later of d and db} -body 
     set waves [measure::read_table [file join $cases slice_delay_waves.txt] 10]
     set result {}
     foreach entry [slice_delay::delays $events $waves 1.2] {
-        lassign $entry slice code kind delay
+        lassign $entry slice code kind delay late
         lappend result $slice $kind [format %.3f [expr {1e9 * $delay}]]
     }
     set result
@@ -64,10 +64,10 @@ test delay-5 {a decision with the wrong sign fails} -body {
     list $code [string match {*slice 1 code 0 *wrong level*} $output]
 } -result {1 1}
 
-test delay-6 {a decision after the next clock edge fails} -body {
-    lassign [run_post slice_delay_schedule.txt slice_delay_late.txt] code output
-    list $code [string match {*slice 8 *no decision within the cycle*} $output]
-} -result {1 1}
+test delay-6 {a decision after the next clock edge counts as the whole cycle} -body {
+    lassign [run_post slice_delay_late_schedule.txt slice_delay_late.txt] code output
+    list $code [close_to [figure $output delay_ns] 2.000 0.001] [string match {*note: slice 8 code 0: no decision within the cycle*} $output]
+} -result {0 1 1}
 
 test delay-7 {a garbled schedule line fails} -body {
     slice_delay::read_schedule [file join $cases slice_delay_garbled.txt]
