@@ -213,3 +213,99 @@ Inputs changed after the 700 MHz edge
    change three quarters into the cycle at either rate. The 0.66 ns at 700 MHz of the first
    whole run came from this fault; the bench now reads 0.52 ns there at tt, and every
    decision at tt and ff_hot takes its level (``signoff sim ... delay --corner tt,ff_hot``).
+
+Layout
+------
+
+The slice (comparator, trim array and SR latch) is drawn by ``layout/slice.tcl`` in Magic
+from the kit's device generators, and ``make layout`` writes it to ``build/gds/slice.gds``.
+Every device size, the net of every source, drain and gate, the rows, the channel tracks
+and the columns are tables at the top of the script, and the drawing follows them. The
+schematic that LVS compares against is ``xschem/slice.sch``, which holds the comparator,
+trim array and latch schematics and no wire loads.
+
+The devices stand in rows, each device in its own guard ring, and each row is mirrored
+about the slice's vertical axis: the dip side of the comparator, the cp and hp halves of
+the trim array and the set side of the latch lie left of the axis, and their partners are
+their mirror images on the right. From the top the rows are the latch PMOS and NMOS, the
+comparator PMOS, the comparator NMOS, the trim capacitors, the input quad, and the trim
+decode PMOS and NMOS. Gates are taken up into a channel above their row and sources and
+drains down into a channel below it, on Metal3, to horizontal Metal4 tracks. Vertical
+Metal5 columns join the channels. The comparator's own nets run in columns over the
+devices next to the axis, and the trim and supply nets beside the rows. A net without a
+mirror partner (clk, clkb, the magnitude bits, vdd, vss) has a column on each side, so
+that every wire beside dip has its twin beside din.
+
+The input quad is one ten-finger device with a dummy at each end. Its fingers are placed
+X A B C D D C B A X, where A is M1 (inp), B is M4 (refn), C is M3 (refp) and D is M2
+(inn), so the four devices share one centroid. A and B share the xp drain stripes and C
+and D the xn ones. The xp and xn tracks under the quad are drawn equally long.
+
+The ports are labelled on their Metal5 columns. Magic writes the rppd without its
+EXTBlock (111/0) layer, and ``layout/extblock.py`` adds it over the resistor (its PolyRes
+body and the GatPoly heads that touch it, grown by 0.18 um). ``make layout-plot`` draws
+``doc/slice_layout.png``.
+
+.. image:: slice_layout.png
+   :width: 60%
+
+.. list-table:: Drawn slice, ``signoff run signoff/slice.toml``
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - DRC, the kit's KLayout deck
+     - no errors
+   * - LVS against ``xschem/slice.sch``
+     - match
+   * - Size
+     - 78.4 um by 94.8 um, 7428 um2
+   * - Extracted wiring capacitance
+     - 618 fF, of which dip and din 23.6 fF each, outp and outn 21.2 fF each, d and db
+       17.9 and 17.5 fF, clk and clkb 15.4 and 18.0 fF, xp and xn 11.6 and 11.7 fF
+
+Cuts lost off Magic's grid
+   The first drawing extracted 143 nets where the schematic has 47, with no contact
+   between the Metal2 and Metal3 landings. Magic places via cuts on a grid of the cell
+   that holds them, and a 0.2 um via painted in the top cell away from that grid gave no
+   cut. Every via is now an instance of the kit's via generator, whose cut sits on its own
+   cell's grid.
+
+Half-unit capacitor length off the grid
+   The generator centres a gate on its own origin, so the 0.165 um half-unit capacitors
+   (trim array M47 and M53) came out 0.17 um long and failed LVS. They are drawn at
+   0.16 um and widened by a 5 nm strip of poly. The strip brought the gate end within
+   0.065 um of the contact's diffusion (Gat.d), so these two devices are generated with
+   a diffusion-to-poly space of 0.075 um, which moves their contacts out by one grid step.
+
+Resistor not recognised
+   Magic draws the rppd body as PolyRes with GatPoly only under the heads, so a marker
+   grown from the GatPoly alone covered the heads and left the resistor unrecognised by
+   LVS. The marker now covers the PolyRes body as well.
+
+Offset from one-sided routing
+   With every column beside the widest rows and clk, clkb and the supplies in one column
+   each, the extracted slice bisected its thresholds at +176 mV at the centre slice and
+   the other two moved with it (``signoff sim signoff/slice.toml slice_delay``, tt,
+   27 C). dip coupled 4.1 fF to clk and din 0.9 fF, and dip carried 5 fF more than din.
+   With the columns mirrored and a column on each side for the unpaired nets, the centre
+   threshold was 8.3 mV, then -7.4 mV after the outp and outn tracks were arranged alike.
+   The remaining offset came from xp and xn, whose tracks under the quad differed by
+   1.4 fF, and which share charge with dip and din when clk rises. With those tracks drawn
+   equally long the centre threshold is 1.25 mV, with about 0.2 fF left between xp and xn.
+
+Slow after extraction (open)
+   The slice delay row holds the drawn slice alone to 0.65 ns, the macro's 0.85 ns less the
+   clock tree's 0.20 ns. The first drawing did not decide within the clock's high half at
+   10 mV, with 50 fF of wiring on outp and outn and 33 fF on dip and din against the 1 to
+   2 fF that the schematics had estimated. Columns beside the axis for the comparator's
+   nets brought these to 21 and 25 fF and the delay to 0.728 ns, and the trim capacitors
+   placed next to the comparator rows to 0.727 ns (both ``signoff sim signoff/slice.toml
+   slice_delay --corner tt --at temp=27``). The schematic of the same slice, with no wire
+   loads, takes 0.394 ns on that bench. In ``signoff run signoff/slice.toml`` the drawn
+   slice took 0.715 and 0.757 ns at tt (-40 and 85 C) and 0.449 and 0.525 ns at ff_hot,
+   and at ss_cold it made no decision at 10 mV before the next clock edge at either
+   temperature, which the bench counts as the whole 2 ns cycle. The wiring is dominated by
+   the rows' length and the channels between them, so the next step is a more compact
+   floorplan with the latch beside the comparator, which waits for the comparator's final
+   sizes.

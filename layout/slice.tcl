@@ -321,7 +321,7 @@ load slice
 units microns
 box values 0 0 0 0
 
-# placement, row by row from the top; each device goes in at the origin first so that
+# placement, row by row from the top; each device is first placed aside so that
 # its size is known, then moves to its place
 foreach {name spec} $devices {
     set cell($name) [generate $name $spec]
