@@ -260,8 +260,10 @@ body and the GatPoly heads that touch it, grown by 0.18 um). ``make layout-plot`
      - match
    * - Size
      - 78.4 um by 94.8 um, 7428 um2
+   * - Check times
+     - drc 13 to 16 s alone (86 s beside two simulations), lvs 2 s, pex 2 s
    * - Extracted wiring capacitance
-     - 618 fF, of which dip and din 23.6 fF each, outp and outn 21.2 fF each, d and db
+     - 679 fF, of which dip and din 23.6 fF each, outp and outn 21.2 fF each, d and db
        17.9 and 17.5 fF, clk and clkb 15.4 and 18.0 fF, xp and xn 11.6 and 11.7 fF
 
 Cuts lost off Magic's grid
