@@ -290,10 +290,11 @@ Offset from one-sided routing
    each, the extracted slice bisected its thresholds at +176 mV at the centre slice and
    the other two moved with it (``signoff sim signoff/slice.toml slice_delay``, tt,
    27 C). dip coupled 4.1 fF to clk and din 0.9 fF, and dip carried 5 fF more than din.
-   With the columns mirrored and a column on each side for the unpaired nets, the centre
-   threshold was 8.3 mV, then -7.4 mV after the outp and outn tracks were arranged alike.
-   The remaining offset came from xp and xn, whose tracks under the quad differed by
-   1.4 fF, and which share charge with dip and din when clk rises. With those tracks drawn
+   With the columns mirrored, a column on each side for the unpaired nets and the outp
+   and outn tracks arranged alike, the centre threshold was 8.3 mV, and -7.4 mV once the
+   comparator's columns had moved next to the axis. That offset came from xp and xn,
+   whose tracks under the quad differed by 0.9 fF, and which share charge with dip and
+   din when clk rises. With those tracks drawn
    equally long the centre threshold is 1.25 mV, with about 0.2 fF left between xp and xn.
 
 Slow after extraction (open)
