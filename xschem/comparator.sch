@@ -31,13 +31,13 @@ C {lab_pin.sym} -280 -500 0 0 {name=l8 lab=vss}
 T {as m1} -160 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -400 0 0 {name=M3 l=1u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -430 0 0 {name=l9 lab=xn}
-C {lab_pin.sym} -320 -400 0 0 {name=l10 lab=tap_p}
+C {lab_pin.sym} -320 -400 0 0 {name=l10 lab=refp}
 C {lab_pin.sym} -280 -370 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -280 -400 0 0 {name=l12 lab=vss}
 T {tap pair drawn equal to the signal pair} -160 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=M4 l=1u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -330 0 0 {name=l13 lab=xp}
-C {lab_pin.sym} -320 -300 0 0 {name=l14 lab=tap_n}
+C {lab_pin.sym} -320 -300 0 0 {name=l14 lab=refn}
 C {lab_pin.sym} -280 -270 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -280 -300 0 0 {name=l16 lab=vss}
 T {as m3} -160 -310 0 0 0.2 0.2 {}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 680 400 0 0 {name=l74 lab=outn_low}
 C {lab_pin.sym} 720 430 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 720 400 0 0 {name=l76 lab=vss}
 T {as m29} 840 390 0 0 0.2 0.2 {}
-T {kick neutralisation and tap impedance} 1700 -700 0 0 0.3 0.3 {}
+T {kick neutralisation} 1700 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -600 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -630 0 0 {name=l77 lab=nd}
 C {lab_pin.sym} 1680 -600 0 0 {name=l78 lab=inp}
@@ -147,13 +147,13 @@ C {lab_pin.sym} 1720 -500 0 0 {name=l84 lab=vss}
 T {as m9} 1840 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -430 0 0 {name=l85 lab=nd}
-C {lab_pin.sym} 1680 -400 0 0 {name=l86 lab=tap_p}
+C {lab_pin.sym} 1680 -400 0 0 {name=l86 lab=refp}
 C {lab_pin.sym} 1720 -370 0 0 {name=l87 lab=nd}
 C {lab_pin.sym} 1720 -400 0 0 {name=l88 lab=vss}
 T {as m9} 1840 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -300 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -330 0 0 {name=l89 lab=nd}
-C {lab_pin.sym} 1680 -300 0 0 {name=l90 lab=tap_n}
+C {lab_pin.sym} 1680 -300 0 0 {name=l90 lab=refn}
 C {lab_pin.sym} 1720 -270 0 0 {name=l91 lab=nd}
 C {lab_pin.sym} 1720 -300 0 0 {name=l92 lab=vss}
 T {as m9} 1840 -310 0 0 0.2 0.2 {}
@@ -161,30 +161,6 @@ C {sg13g2_pr/rppd.sym} 1700 -200 0 0 {name=R1 w=0.5u l=1.7u model=rppd body=vss 
 C {lab_pin.sym} 1700 -230 0 0 {name=l93 lab=clkb}
 C {lab_pin.sym} 1700 -170 0 0 {name=l94 lab=nd}
 T {about 1 kohm, delays the dummy edge onto the quad kick} 1840 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M31 l=0.35u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -130 0 0 {name=l95 lab=tap_p}
-C {lab_pin.sym} 1680 -100 0 0 {name=l96 lab=vdd}
-C {lab_pin.sym} 1720 -70 0 0 {name=l97 lab=refp}
-C {lab_pin.sym} 1720 -100 0 0 {name=l98 lab=vss}
-T {always on, a copy of the trim mux's normal-path nmos} 1840 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M32 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -30 0 0 {name=l99 lab=refp}
-C {lab_pin.sym} 1680 0 0 0 {name=l100 lab=vss}
-C {lab_pin.sym} 1720 30 0 0 {name=l101 lab=tap_p}
-C {lab_pin.sym} 1720 0 0 0 {name=l102 lab=refp}
-T {always on, a copy of its pmos with the well on the outer node} 1840 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M33 l=0.35u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 70 0 0 {name=l103 lab=tap_n}
-C {lab_pin.sym} 1680 100 0 0 {name=l104 lab=vdd}
-C {lab_pin.sym} 1720 130 0 0 {name=l105 lab=refn}
-C {lab_pin.sym} 1720 100 0 0 {name=l106 lab=vss}
-T {as m31} 1840 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=M34 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 170 0 0 {name=l107 lab=refn}
-C {lab_pin.sym} 1680 200 0 0 {name=l108 lab=vss}
-C {lab_pin.sym} 1720 230 0 0 {name=l109 lab=tap_n}
-C {lab_pin.sym} 1720 200 0 0 {name=l110 lab=refn}
-T {as m32} 1840 190 0 0 0.2 0.2 {}
 T {second stage} 2700 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -600 0 0 {name=M13 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -630 0 0 {name=l111 lab=vdd}
