@@ -7,36 +7,45 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -60 60 -60 {}
-L 4 60 -60 60 60 {}
-L 4 60 60 -60 60 {}
-L 4 -60 60 -60 -60 {}
+L 4 -60 -80 60 -80 {}
+L 4 60 -80 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -80 {}
+L 7 -80 -60 -60 -60 {}
+T {vinp} -55 -66 0 0 0.2 0.2 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=vinp dir=in}
 L 7 -80 -40 -60 -40 {}
-T {vinp} -55 -46 0 0 0.2 0.2 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=vinp dir=in}
+T {vinn} -55 -46 0 0 0.2 0.2 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vinn dir=in}
 L 7 -80 -20 -60 -20 {}
-T {vinn} -55 -26 0 0 0.2 0.2 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=vinn dir=in}
+T {tapp} -55 -26 0 0 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=tapp dir=in}
 L 7 -80 0 -60 0 {}
-T {tapp} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=tapp dir=in}
+T {tapn} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=tapn dir=in}
 L 7 -80 20 -60 20 {}
-T {tapn} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=tapn dir=in}
+T {trim_en} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=trim_en dir=in}
 L 7 -80 40 -60 40 {}
-T {trim_en} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=trim_en dir=in}
+T {clk} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=clk dir=in}
+L 7 60 -60 80 -60 {}
+T {inp} 55 -66 0 1 0.2 0.2 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=inp dir=out}
 L 7 60 -40 80 -40 {}
-T {inp} 55 -46 0 1 0.2 0.2 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=inp dir=out}
+T {inn} 55 -46 0 1 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=inn dir=out}
 L 7 60 -20 80 -20 {}
-T {inn} 55 -26 0 1 0.2 0.2 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=inn dir=out}
+T {refp} 55 -26 0 1 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=refp dir=out}
 L 7 60 0 80 0 {}
-T {vdd} 55 -6 0 1 0.2 0.2 {}
-B 5 77.5 -2.5 82.5 2.5 {name=vdd dir=inout}
+T {refn} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=refn dir=out}
 L 7 60 20 80 20 {}
-T {vss} 55 14 0 1 0.2 0.2 {}
-B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
-T {@symname} -30 -80 0 0 0.25 0.25 {}
-T {@name} -30 65 0 0 0.2 0.2 {}
+T {vdd} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
+L 7 60 40 80 40 {}
+T {vss} 55 34 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
+T {@symname} -30 -100 0 0 0.25 0.25 {}
+T {@name} -30 85 0 0 0.2 0.2 {}
