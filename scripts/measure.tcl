@@ -241,14 +241,20 @@ proc measure::power {vdd currents} {
 }
 
 # threshold search on a dc input, one decision a step: the window widens until its ends
-# give opposite decisions, then halves to the resolution; d = 1 means the input is above
-proc measure::bisect_start {expected half_window resolution {widenings 6}} {
+# give opposite decisions, then halves to the resolution; d = 1 means the input is above.
+# A comparator with memory decides by its previous decision, so every probe follows a preset
+# cycle whose decision is the given preset (0 or 1), unless the cycle before already gave it.
+proc measure::bisect_start {expected half_window resolution {preset 0} {widenings 6}} {
     if {$half_window <= 0 || $resolution <= 0} {
         error "measure: window and resolution must be positive"
     }
+    if {$preset ne "0" && $preset ne "1"} {
+        error "measure: preset '$preset' is not 0 or 1"
+    }
     return [dict create low [expr {$expected - $half_window}] high [expr {$expected + $half_window}] \
         low_known 0 high_known 0 span [expr {2.0 * $half_window}] resolution $resolution \
-        widenings 0 limit $widenings steps 0]
+        widenings 0 limit $widenings steps 0 preset $preset last {} \
+        margin [expr {2.0 * $half_window}] misses 0 cycles 0 undecided 0]
 }
 
 proc measure::bisect_probe {state} {
@@ -261,6 +267,64 @@ proc measure::bisect_probe {state} {
         }
         return [expr {($low + $high) / 2.0}]
     }
+}
+
+# the next cycle's input as {preset VALUE} or {probe VALUE}; a preset lies a margin beyond the
+# window on its own side, so that it decides the preset whatever the previous decision
+proc measure::bisect_next {state} {
+    if {[bisect_done $state]} {
+        error "measure: the search has already ended"
+    }
+    set probe [bisect_probe $state]
+    dict with state {
+        if {$last eq $preset} {
+            return [list probe $probe]
+        }
+        if {$preset == 0} {
+            return [list preset [expr {min($low, $probe) - $margin}]]
+        }
+        return [list preset [expr {max($high, $probe) + $margin}]]
+    }
+}
+
+# the decision of a cycle from bisect_next; x is a level between 0 and 1, which leaves the
+# previous decision unknown, so a preset cycle follows. A probe left undecided twice lies
+# within the comparator's metastable window, so the search ends there.
+proc measure::bisect_record {state kind decision {retries 3}} {
+    if {$kind ni {preset probe}} {
+        error "measure: cycle kind '$kind' is not preset or probe"
+    }
+    if {$decision ni {0 1 x}} {
+        error "measure: decision '$decision' is not 0, 1 or x"
+    }
+    dict incr state cycles
+    if {$decision eq "x"} {
+        dict set state last {}
+        if {$kind eq "probe"} {
+            dict incr state undecided
+        }
+        if {[dict get $state undecided] >= 2} {
+            set probe [bisect_probe $state]
+            set half [expr {[dict get $state resolution] / 2.0}]
+            dict set state low [expr {$probe - $half}]
+            dict set state high [expr {$probe + $half}]
+            dict set state low_known 1
+            dict set state high_known 1
+        }
+        return $state
+    }
+    if {$kind eq "probe"} {
+        dict set state undecided 0
+        set state [bisect_update $state $decision]
+    } elseif {$decision != [dict get $state preset]} {
+        dict incr state misses
+        if {[dict get $state misses] > $retries} {
+            error "measure: the preset gave $decision at [dict get $state margin] beyond the window, [expr {$retries + 1}] times"
+        }
+        dict set state margin [expr {2.0 * [dict get $state margin]}]
+    }
+    dict set state last $decision
+    return $state
 }
 
 proc measure::bisect_done {state} {
@@ -318,6 +382,53 @@ proc measure::bisect_result {state} {
     dict with state {
         return [expr {($low + $high) / 2.0}]
     }
+}
+
+# the thresholds after a 0 and after a 1 found together: each cycle probes the search that
+# the previous decision belongs to, so no preset is needed until one search has ended
+proc measure::pair_start {expected half_window resolution {widenings 6}} {
+    dict create zero [bisect_start $expected $half_window $resolution 0 $widenings] \
+        one [bisect_start $expected $half_window $resolution 1 $widenings] last {}
+}
+
+proc measure::pair_done {pair} {
+    expr {[bisect_done [dict get $pair zero]] && [bisect_done [dict get $pair one]]}
+}
+
+# the next cycle as {SEARCH KIND VALUE}, SEARCH being zero or one
+proc measure::pair_next {pair} {
+    if {[pair_done $pair]} {
+        error "measure: both searches have already ended"
+    }
+    set last [dict get $pair last]
+    set open {}
+    foreach which {zero one} {
+        set state [dict get $pair $which]
+        if {![bisect_done $state]} {
+            dict set state last $last
+            lassign [bisect_next $state] kind value
+            if {$kind eq "probe"} {
+                return [list $which probe $value]
+            }
+            lappend open $which $value
+        }
+    }
+    return [list [lindex $open 0] preset [lindex $open 1]]
+}
+
+proc measure::pair_record {pair which kind decision} {
+    if {$which ni {zero one}} {
+        error "measure: search '$which' is not zero or one"
+    }
+    set state [dict get $pair $which]
+    dict set state last [dict get $pair last]
+    dict set pair $which [bisect_record $state $kind $decision]
+    dict set pair last [expr {$decision eq "x" ? {} : $decision}]
+    return $pair
+}
+
+proc measure::pair_result {pair} {
+    list [bisect_result [dict get $pair zero]] [bisect_result [dict get $pair one]]
 }
 
 # how far a held output strays from its rail within a window, as a share of the supply

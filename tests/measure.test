@@ -231,6 +231,126 @@ test bisect-6 {an unfinished search has no result} -body {
     measure::bisect_result [measure::bisect_start 0 8 0.25]
 } -returnCodes error -match glob -result {*not ended*}
 
+# a comparator whose threshold moves by memory after each decision: after a 0 it trips at
+# threshold + memory, after a 1 at threshold - memory
+proc remembering {threshold memory expected preset {stuck {}}} {
+    set state [measure::bisect_start $expected 8.0 0.25 $preset]
+    set previous 0
+    set before {}
+    for {set i 0} {$i < 80 && ![measure::bisect_done $state]} {incr i} {
+        lassign [measure::bisect_next $state] kind input
+        if {$kind eq "probe"} {
+            lappend before $previous
+        }
+        set trip [expr {$previous ? $threshold - $memory : $threshold + $memory}]
+        set decision [expr {$stuck ne "" ? $stuck : int($input > $trip)}]
+        set state [measure::bisect_record $state $kind $decision]
+        set previous $decision
+    }
+    list [measure::bisect_result $state] [lsort -unique $before] [dict get $state cycles]
+}
+
+test bisect-7 {after a 0 the search finds the threshold plus the memory} -body {
+    lassign [remembering 3.3 1.5 0.0 0] found before
+    list [close_to $found 4.8 0.125] $before
+} -result {1 0}
+
+test bisect-8 {after a 1 the search finds the threshold less the memory} -body {
+    lassign [remembering 3.3 1.5 0.0 1] found before
+    list [close_to $found 1.8 0.125] $before
+} -result {1 1}
+
+test bisect-9 {memory of the other sign is found in both orders} -body {
+    lassign [remembering -2.0 -0.75 0.0 0] after_zero
+    lassign [remembering -2.0 -0.75 0.0 1] after_one
+    list [close_to $after_zero -2.75 0.125] [close_to $after_one -1.25 0.125]
+} -result {1 1}
+
+test bisect-10 {presets cost at most one cycle a probe} -body {
+    lassign [remembering 3.3 0.0 0.0 0] found before cycles
+    expr {$cycles <= 16}
+} -result 1
+
+test bisect-11 {a preset that never takes fails} -body {
+    remembering 3.3 0.0 0.0 0 1
+} -returnCodes error -match glob -result {*preset gave 1*}
+
+test bisect-12 {a level between 0 and 1 is followed by a preset} -body {
+    set state [measure::bisect_start 0 8 0.25 0]
+    set state [measure::bisect_record $state preset 0]
+    set first [lindex [measure::bisect_next $state] 0]
+    set state [measure::bisect_record $state probe x]
+    list $first [lindex [measure::bisect_next $state] 0] [dict get $state steps]
+} -result {probe preset 0}
+
+proc remembering_pair {threshold memory expected} {
+    set pair [measure::pair_start $expected 8.0 0.25]
+    set previous 0
+    for {set i 0} {$i < 80 && ![measure::pair_done $pair]} {incr i} {
+        lassign [measure::pair_next $pair] which kind input
+        if {$kind eq "probe" && $which ne [lindex {zero one} $previous]} {
+            error "a probe of search $which followed a $previous"
+        }
+        set trip [expr {$previous ? $threshold - $memory : $threshold + $memory}]
+        set decision [expr {int($input > $trip)}]
+        set pair [measure::pair_record $pair $which $kind $decision]
+        set previous $decision
+    }
+    list {*}[measure::pair_result $pair] $i
+}
+
+test pair-1 {both thresholds of a comparator with memory, in fewer cycles than two searches} -body {
+    lassign [remembering_pair 3.3 1.5 0.0] after_zero after_one cycles
+    lassign [remembering 3.3 1.5 0.0 0] alone_zero - zero_cycles
+    lassign [remembering 3.3 1.5 0.0 1] alone_one - one_cycles
+    list [close_to $after_zero 4.8 0.125] [close_to $after_one 1.8 0.125] [expr {$cycles < $zero_cycles + $one_cycles}]
+} -result {1 1 1}
+
+test pair-2 {memory of the other sign, threshold below the window} -body {
+    lassign [remembering_pair -12.0 -0.75 0.0] after_zero after_one
+    list [close_to $after_zero -12.75 0.125] [close_to $after_one -11.25 0.125]
+} -result {1 1}
+
+test pair-3 {a search of no known name fails} -body {
+    measure::pair_record [measure::pair_start 0 8 0.25] two probe 0
+} -returnCodes error -match glob -result {*'two'*}
+
+test pair-4 {a pair that has ended takes no further cycle} -body {
+    set pair [measure::pair_start 0 8 0.25]
+    for {set i 0} {$i < 80 && ![measure::pair_done $pair]} {incr i} {
+        lassign [measure::pair_next $pair] which kind input
+        set pair [measure::pair_record $pair $which $kind [expr {$input > 0.3}]]
+    }
+    measure::pair_next $pair
+} -returnCodes error -match glob -result {*already ended*}
+
+test bisect-15 {a probe undecided twice ends the search at that probe} -body {
+    set state [measure::bisect_start 0 8 0.25 0]
+    set guard 0
+    while {![measure::bisect_done $state] && [incr guard] < 80} {
+        lassign [measure::bisect_next $state] kind input
+        set decision [expr {abs($input - 2.0) < 0.01 ? "x" : int($input > 2.0)}]
+        set state [measure::bisect_record $state $kind $decision]
+    }
+    list [close_to [measure::bisect_result $state] 2.0 1e-9] [expr {[dict get $state high] - [dict get $state low]}]
+} -result {1 0.25}
+
+test bisect-16 {a single undecided probe is taken again} -body {
+    set state [measure::bisect_start 0 8 0.25 0]
+    set state [measure::bisect_record $state preset 0]
+    set state [measure::bisect_record $state probe x]
+    set state [measure::bisect_record $state preset 0]
+    list [lindex [measure::bisect_next $state] 0] [measure::bisect_done $state]
+} -result {probe 0}
+
+test bisect-13 {a preset that is no bit fails} -body {
+    measure::bisect_start 0 8 0.25 2
+} -returnCodes error -match glob -result {*preset '2'*}
+
+test bisect-14 {a cycle of no known kind fails} -body {
+    measure::bisect_record [measure::bisect_start 0 8 0.25] settle 0
+} -returnCodes error -match glob -result {*kind 'settle'*}
+
 
 
 # held outputs
