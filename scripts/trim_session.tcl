@@ -1,7 +1,7 @@
 package require Tcl 8.6
 package provide vanflash::trim_session 1.0
 
-# one mismatch sample in one paused and resumed ngspice transient: the trim search in the
+# one mismatch sample in paused and resumed ngspice transients: the trim search in the
 # cosimulated logic, fuse codes written as the tester does, and threshold bisections
 
 set trim_session_root [file dirname [file dirname [file normalize [info script]]]]
@@ -9,11 +9,14 @@ source [file join $trim_session_root scripts measure.tcl]
 source [file join $trim_session_root scripts spice_pipe.tcl]
 
 namespace eval trim {
+    variable root $trim_session_root
     variable session {}
     variable pause_index 0
     variable vdd 1.2
     variable saved {}
     variable fuses [dict create]
+    variable warm_up 1
+    variable cosim 1
 
     variable period 2e-9
     variable first_rise 1.025e-9
@@ -75,10 +78,88 @@ proc trim::cosim_lines {library held} {
     return $lines
 }
 
-proc trim::start {deck log saved_nodes} {
+# the analog part of a bench with the held slices, each with its own input pair, on the
+# whole ladder; returns the deck lines, the nodes to save and each slice's input sources
+proc trim::held_lines {header netlist held} {
+    variable root
+    set lines [list \
+        ".include $header" \
+        ".option reltol=1e-3" \
+        ".include $netlist" \
+        ".include [file join $root spice slice.spice]" \
+        ".include [file join $root benches references.spice]" \
+        ".param trim_start=0" \
+        "vsupply vdd 0 {vdd}" \
+        "xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder" \
+        "vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)" \
+        "vclockb clockb_source 0 pulse({vdd} 0 1n 50p 50p 0.95n 2n)" \
+        "rclock clock_source clk 100" \
+        "xwire_trim_en trim_en 0 cparasitic C=25f"]
+
+    # tap wires as in the macro; a held tap carries the pmos wells of two muxes
+    for {set j 1} {$j <= 15} {incr j} {
+        lappend lines "xwire_t$j t$j 0 cparasitic C=[expr {2 + 3 * abs(8 - $j)}]f"
+        if {$j in $held || (16 - $j) in $held} {
+            lappend lines "xwell_t$j t$j 0 cparasitic C=24f"
+        }
+    }
+    set saved {v(clk) v(trim_en) v(t1) v(t15)}
+    set sources [dict create]
+    foreach k $held {
+        set p t$k
+        set n t[expr {16 - $k}]
+        lappend lines \
+            "vinp_$k vinp_source_$k 0 [expr {0.7 + [ideal $k] / 2}]" \
+            "vinn_$k vinn_source_$k 0 [expr {0.7 - [ideal $k] / 2}]" \
+            "rinp_$k vinp_source_$k vinp_$k 100" \
+            "rinn_$k vinn_source_$k vinn_$k 100" \
+            "xwire_vinp_$k vinp_$k 0 cparasitic C=30f" \
+            "xwire_vinn_$k vinn_$k 0 cparasitic C=30f" \
+            "rclock_$k clock_source clk_$k 100" \
+            "rclockb_$k clockb_source clkb_$k 100" \
+            "xmux_$k vinp_$k vinn_$k $p $n trim_en clk_$k inp_$k inn_$k refp_$k refn_$k vdd 0 trim_mux" \
+            "xslice_$k inp_$k inn_$k refp_$k refn_$k clk_$k clkb_$k sign_$k mag_${k}_0 mag_${k}_1 mag_${k}_2 mag_${k}_3 trim_en d_$k db_$k vdd 0 slice" \
+            "xload_d_$k 0 d_$k 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1" \
+            "xload_db_$k 0 db_$k 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1" \
+            "xwire_d_$k d_$k 0 cparasitic C=15f" \
+            "xwire_db_$k db_$k 0 cparasitic C=15f"
+        lappend saved v(d_$k) v(sign_$k) v(mag_${k}_0) v(mag_${k}_1) v(mag_${k}_2) v(mag_${k}_3) v(xmux_$k.boost)
+        dict set sources $k [list vinp_$k vinn_$k]
+    }
+    list $lines $saved $sources
+}
+
+# writes a deck from a title and lines
+proc trim::write_deck {path title lines} {
+    set handle [open $path w]
+    puts $handle [join [list $title {*}$lines .end] \n]
+    close $handle
+    return $path
+}
+
+# static fuses driving the held slices' codes directly, for a deck without the logic. Any
+# event-driven element makes ngspice take about twice the time points, so the thresholds
+# are bisected in such a deck once the logic has found and fused the codes.
+proc trim::fuse_lines {held} {
+    set lines [list "vtrim_en trim_en 0 0"]
+    foreach k $held {
+        lappend lines ".param fuse_sign_$k=0 fuse_mag_${k}_0=0 fuse_mag_${k}_1=0 fuse_mag_${k}_2=0 fuse_mag_${k}_3=0" \
+            "vfuse_sign_$k sign_$k 0 {fuse_sign_$k * vdd}"
+        for {set b 0} {$b < 4} {incr b} {
+            lappend lines "vfuse_mag_${k}_$b mag_${k}_$b 0 {fuse_mag_${k}_$b * vdd}"
+        }
+    }
+    return $lines
+}
+
+proc trim::start {deck log saved_nodes {with_logic 1}} {
     variable session
     variable saved
+    variable cosim
+    variable fuses
     set saved $saved_nodes
+    set cosim $with_logic
+    set fuses [dict create]
     set session [spice::start $deck $log]
 }
 
@@ -105,8 +186,8 @@ proc trim::run_until_pause {} {
 }
 
 # a new transient at another supply and temperature; reset keeps the mismatch draw. The
-# step is left to the error control up to 200 ps, which with reltol 1e-4 gave the same
-# thresholds as a 5 ps cap in half the time.
+# temperature is set after the reset, because reset restores the deck's own .temp line.
+# The step is left to the error control up to 200 ps.
 proc trim::condition {supply temperature} {
     variable session
     variable pause_index
@@ -115,13 +196,25 @@ proc trim::condition {supply temperature} {
     variable fuses
     set vdd $supply
     set pause_index 0
-    spice::batch $session [list "destroy all" "option temp=$temperature" "alterparam vdd=$supply" reset \
-        "save [join $saved]" "delete all" "stop when time > [pause_time 0]" "tran 10p 4u 0 200p"]
+    set lines [spice::batch $session [list "destroy all" "alterparam vdd=$supply" reset "option temp=$temperature" \
+        "save [join $saved]" "delete all" "stop when time > [pause_time 0]" "tran 10p 4u 0 200p"]]
+    if {![regexp {Doing analysis at TEMP = ([-+0-9.eE]+)} [join $lines \n] -> simulated]
+            || abs($simulated - $temperature) > 1e-6} {
+        error "the transient did not run at $temperature C"
+    }
+
+    # the muxes' gate boost starts from the operating point at each restart, and a bisection
+    # begins with a preset cycle, so one cycle more brings it up
+    variable warm_up
+    for {set cycle 0} {$cycle < $warm_up} {incr cycle} {
+        run_until_pause
+    }
 
     # d_cosim sends only outputs that change, and its model keeps its state through a reset
     # while the digital nodes start again at zero, so every fuse is flipped for a cycle to
     # make the logic drive its code again
-    if {[dict size $fuses] > 0} {
+    variable cosim
+    if {$cosim && [dict size $fuses] > 0} {
         dict for {k code} $fuses {
             drive_fuse $k [expr {$code > 0 ? 0 : 1}] [expr {15 - abs($code)}]
         }
@@ -146,6 +239,26 @@ proc trim::last {node} {
     variable session
     set lines [spice::batch $session [list "let last_value = $node\[length($node) - 1\]" "print last_value"]]
     return [spice::value $lines last_value]
+}
+
+# the threshold offsets drawn for a list of {instance model} devices, which must agree between
+# decks meant to hold the same mismatch sample
+proc trim::draw {devices} {
+    variable session
+    set values {}
+    foreach device $devices {
+        lassign $device instance model
+        set lines [spice::batch $session [list "let drawn_value = @n.$instance.n$model\[delvto\]" "print drawn_value"]]
+        lappend values [spice::value $lines drawn_value]
+    }
+    return $values
+}
+
+# the largest value of a saved vector since the last restart
+proc trim::largest {node} {
+    variable session
+    set lines [spice::batch $session [list "let largest_value = maximum($node)" "print largest_value"]]
+    return [spice::value $lines largest_value]
 }
 
 proc trim::bit {node} {
@@ -195,21 +308,19 @@ proc trim::set_start {level} {
     spice::batch $session [list "alterparam trim_start=$level" "alter vstart dc=[expr {$level * $vdd}]"]
 }
 
-# bisect the slices of a dict k -> {input sources} together, one decision a cycle;
-# expected is k -> first guess. Slices sharing sources must be bisected one at a time.
-# settle adds a cycle first, for a code that has just changed.
-proc trim::thresholds {sources expected {window 8e-3} {step 0.25e-3} {settle 1}} {
-    if {$settle} {
-        run_until_pause
-    }
-
+# bisect the slices of a dict k -> {input sources} together, one decision a cycle; expected
+# is k -> first guess. Each slice runs its own search, so in one cycle a slice may take a probe
+# while another takes its preset. Slices sharing sources must be bisected one at a time. The
+# first cycle of every slice is a preset, which also settles a code that has just changed.
+proc trim::thresholds {sources expected {window 8e-3} {step 0.25e-3} {preset 0}} {
     variable vdd
     set searches [dict create]
     set unsettled [dict create]
     dict for {k pair} $sources {
-        dict set searches $k [measure::bisect_start [dict get $expected $k] $window $step]
+        dict set searches $k [measure::bisect_start [dict get $expected $k] $window $step $preset]
+        dict set unsettled $k 0
     }
-    for {set step 0} {$step < 50} {incr step} {
+    for {set cycle 0} {$cycle < 100} {incr cycle} {
         set open {}
         dict for {k search} $searches {
             if {![measure::bisect_done $search]} {
@@ -219,29 +330,85 @@ proc trim::thresholds {sources expected {window 8e-3} {step 0.25e-3} {settle 1}}
         if {[llength $open] == 0} {
             break
         }
+        set kinds [dict create]
         foreach k $open {
-            set_input [dict get $sources $k] [measure::bisect_probe [dict get $searches $k]]
+            lassign [measure::bisect_next [dict get $searches $k]] kind input
+            dict set kinds $k $kind
+            set_input [dict get $sources $k] $input
         }
         run_until_pause
+
         # a decision taken within a hair of the threshold can leave the latch between levels
-        # at the read; that probe is repeated in the next cycle
+        # at the read; the probe is then taken again after a preset
         foreach k $open {
             set level [measure::level [last v(d_$k)] $vdd]
             if {$level eq "x"} {
                 dict incr unsettled $k
-                if {[dict get $unsettled $k] > 3} {
-                    error "slice $k left d between levels four times at [measure::bisect_probe [dict get $searches $k]] V"
+                if {[dict get $unsettled $k] > 8} {
+                    error "slice $k left d between levels nine times near [measure::bisect_probe [dict get $searches $k]] V"
                 }
-                continue
             }
-            dict set searches $k [measure::bisect_update [dict get $searches $k] $level]
+            dict set searches $k [measure::bisect_record [dict get $searches $k] [dict get $kinds $k] $level]
         }
     }
     set found [dict create]
     dict for {k search} $searches {
+        if {![measure::bisect_done $search]} {
+            error "slice $k has no threshold after $cycle cycles"
+        }
         dict set found $k [measure::bisect_result $search]
     }
     return $found
+}
+
+# the thresholds after a 0 and after a 1 of the slices together, as two dicts k -> volts
+proc trim::threshold_pairs {sources expected {window 4e-3} {step 0.25e-3}} {
+    variable vdd
+    set pairs [dict create]
+    set unsettled [dict create]
+    dict for {k pair} $sources {
+        dict set pairs $k [measure::pair_start [dict get $expected $k] $window $step]
+        dict set unsettled $k 0
+    }
+    for {set cycle 0} {$cycle < 100} {incr cycle} {
+        set open {}
+        dict for {k pair} $pairs {
+            if {![measure::pair_done $pair]} {
+                lappend open $k
+            }
+        }
+        if {[llength $open] == 0} {
+            break
+        }
+        set next [dict create]
+        foreach k $open {
+            lassign [measure::pair_next [dict get $pairs $k]] which kind input
+            dict set next $k [list $which $kind]
+            set_input [dict get $sources $k] $input
+        }
+        run_until_pause
+        foreach k $open {
+            set level [measure::level [last v(d_$k)] $vdd]
+            if {$level eq "x"} {
+                dict incr unsettled $k
+                if {[dict get $unsettled $k] > 8} {
+                    error "slice $k left d between levels nine times"
+                }
+            }
+            dict set pairs $k [measure::pair_record [dict get $pairs $k] {*}[dict get $next $k] $level]
+        }
+    }
+    set after_zero [dict create]
+    set after_one [dict create]
+    dict for {k pair} $pairs {
+        if {![measure::pair_done $pair]} {
+            error "slice $k has no pair of thresholds after $cycle cycles"
+        }
+        lassign [measure::pair_result $pair] zero one
+        dict set after_zero $k $zero
+        dict set after_one $k $one
+    }
+    list $after_zero $after_one
 }
 
 # the search, then the tester's order: read the codes, fuse them, leave trim mode.
