@@ -66,21 +66,21 @@ xload_db15 db15 dac_gate
 .control
 save v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(db1) v(db2) v(db3) v(db4) v(db5) v(db6) v(db7) v(db8) v(db9) v(db10) v(db11) v(db12) v(db13) v(db14) v(db15)
-+ v(xdut.inp1) v(xdut.inn1) v(xdut.inp8) v(xdut.inn8) v(xdut.inp15) v(xdut.inn15)
++ v(xdut.inp1) v(xdut.inn1) v(xdut.inp8) v(xdut.inn8) v(xdut.inp15) v(xdut.inn15) v(xdut.xmux8.boost)
 + i(vsupply) i(vrefp_source)
 
-* 64 cycles from the first rising edge at 1.025 ns, and one more to see the last code held;
+* 64 cycles from the first rising edge at 5.025 ns, and one more to see the last code held;
 * codes are read 20 mV from any threshold, so the step is left to the error control
-tran 20p 131n 0 200p
+tran 20p 135n 0 200p
 
-meas tran supply_current avg i(vsupply) from=1.025n to=129.025n
-meas tran ladder_current avg i(vrefp_source) from=1.025n to=129.025n
+meas tran supply_current avg i(vsupply) from=5.025n to=133.025n
+meas tran ladder_current avg i(vrefp_source) from=5.025n to=133.025n
 
 linearize v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(db1) v(db2) v(db3) v(db4) v(db5) v(db6) v(db7) v(db8) v(db9) v(db10) v(db11) v(db12) v(db13) v(db14) v(db15)
-+ v(xdut.inp1) v(xdut.inn1) v(xdut.inp8) v(xdut.inn8) v(xdut.inp15) v(xdut.inn15)
++ v(xdut.inp1) v(xdut.inn1) v(xdut.inp8) v(xdut.inn8) v(xdut.inp15) v(xdut.inn15) v(xdut.xmux8.boost)
 set wr_singlescale
 wrdata codes.txt v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(db1) v(db2) v(db3) v(db4) v(db5) v(db6) v(db7) v(db8) v(db9) v(db10) v(db11) v(db12) v(db13) v(db14) v(db15)
-+ v(xdut.inp1) v(xdut.inn1) v(xdut.inp8) v(xdut.inn8) v(xdut.inp15) v(xdut.inn15)
++ v(xdut.inp1) v(xdut.inn1) v(xdut.inp8) v(xdut.inn8) v(xdut.inp15) v(xdut.inn15) v(xdut.xmux8.boost)
 .endc

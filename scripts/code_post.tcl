@@ -22,7 +22,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
-set first_rise 1.025e-9
+# two cycles after the clock starts, as in the sequence
+set first_rise 5.025e-9
 set period 2e-9
 set decision_limit 0.85e-9
 
@@ -30,7 +31,7 @@ if {[catch {
     set handle [open [file join $root tests cases $kind.codes]]
     set expected [lindex [split [string trim [read $handle]] \n] end]
     close $handle
-    set rows [measure::read_table [file join $folder codes.txt] 37]
+    set rows [measure::read_table [file join $folder codes.txt] 38]
     set handle [open [file join $folder run.log]]
     set log [read $handle]
     close $handle
@@ -40,6 +41,7 @@ if {[catch {
 set times [measure::column $rows 0]
 
 # d1..d15 in columns 1 to 15, db1..db15 in 16 to 30, then inp and inn of slices 1, 8 and 15
+# and the gate boost of slice 8's mux
 # a cycle's code is read when the decision limit has passed and again at the next rising edge
 set observed {}
 set samples {}
@@ -80,7 +82,14 @@ set wrong_cycles [lsort -unique -integer [lmap sample [dict get $result wrong] {
 puts "code_errors = [llength $wrong_cycles]"
 puts "bubbles = [dict get $result bubbles]"
 puts "invalid_levels = [dict get $result invalid]"
-puts "input_error_mv = [format %.3f [expr {1e3 * $input_error}]]"
+puts "note: the largest input error is [format %+.3f [expr {1e3 * $input_error}]] mV"
+puts "input_error_mv = [format %.3f [expr {1e3 * abs($input_error)}]]"
+
+# the gate boost over the judged cycles, against the gate stress limit
+set boost [measure::column $rows 37]
+set judged [lmap time $times value $boost {expr {$time >= $first_rise ? $value : [continue]}}]
+puts "boost_max_v = [format %.4f [tcl::mathfunc::max {*}$judged]]"
+puts "boost_min_v = [format %.4f [tcl::mathfunc::min {*}$judged]]"
 
 # supply and ladder currents, both counted at vdd; ngspice gives a source's current into its + node
 if {$kind eq "conversion"} {

@@ -18,7 +18,9 @@ if {![file isdirectory $folder]} {
     exit 2
 }
 
-set first_rise 1.025e-9
+# the clock starts at 1 ns and the muxes' gate boost needs two cycles, so the first decision
+# that counts is at the third rising edge
+set first_rise 5.025e-9
 set period 2e-9
 set edge 50e-12
 set common 0.7
