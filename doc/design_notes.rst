@@ -159,17 +159,70 @@ Narrow NMOS fingers
    path NMOS is drawn as one finger, 2.5 um wide at 0.35 um, which gives at most 4.03 kohm
    over 0.54 to 0.86 V at ss_cold.
 
-A static gate drive above vdd, the other candidate for the switch, needs a clock or a
-boosted supply that the mux does not have, and was not tried.
+Settling and kick on the input lines
+   The conversion bench at ss_cold (``make conversion-ss-cold``) read a worst input error of
+   7.8 mV at a rising edge, against the 1 mV settling budget (design review R4), and 0.55 mV
+   at tt. A development deck of the whole quantizer with four-code steps at ss_cold read
+   7.9 mV with the clock running and 4.0 mV with the clock held, so half of the error was
+   the mux's own settling and half the slices' kick. Each comparator's gates were kicked by
+   20 to 40 mV at both clock edges, by an amount that follows the input level, and the
+   mux's 310 ps time constant left enough of the reset kick at the next edge to compress
+   the input by about 1.4 %. The line settles with a time constant of about R_s C_line +
+   R_mux C_node: 100 ohm with 1.05 pF on the line, and about 5.5 kohm with 56 fF behind each
+   mux, of which 44 fF are the comparator's inputs (development capacitance and settling
+   decks, ss_cold).
+
+Static gate drive above vdd
+   A passive switch cannot reach 1 mV at ss_cold within 1 pF a line: the comparators take
+   0.66 pF of it, and in the weakest range (0.62 to 0.74 V) both devices are near their
+   threshold. The nmos gates are now driven from a boosted rail that each mux lifts from its
+   slice clock: a 24 fF capacitor on a 96 fF divider lifts a node by about 0.19 vdd, a
+   switch opened only while clk and the lifted plate are both high passes it to the rail,
+   and a level shifter on the rail gives the normal and trim gates. The ratio holds the rail
+   at 1.29 V at ss_cold and under 1.6 V at 1.32 V (1.599 V at most in the trim bench at tt,
+   sample 1, by hand), under the 1.65 V gate stress limit (SG13G2 Process Specification,
+   section 2.1). With 4 um nmos at 0.13 um and 4 um pmos the development settling deck read
+   1.9 mV. An nmos at 0.35 um has the lowest threshold in the weak range with this gate
+   drive and gave at most 1.22 kohm over 0.54 to 0.86 V at ss_cold (development
+   on-resistance deck), and 1.0 to 1.15 mV in the settling deck. A lift of 0.2 vdd with
+   5 um devices gave the same figure, because the line's own 100 ohm with its larger
+   capacitance then took the gain. The rail needs about two cycles to come up, so the
+   staircase and conversion sequences start two cycles after the clock.
 
 Input settling at ss_cold (open)
-   The conversion bench run by hand at ss_cold (``make conversion-ss-cold``, after the clock
-   tree was mended) read 25 wrong codes, 24 of them outputs still between levels 0.85 ns
-   after the clock, and a worst input error of 7.8 mV at a rising edge against the 1 mV
-   settling budget (design review R4). At tt the same bench reads 0.55 mV and no wrong
-   code. The error is read at the comparator inputs of slices 1, 8 and 15 behind their
-   muxes, so it holds both the mux's settling and the kick of the slices on the lines; the
-   two have not been separated yet, and the item stands in the pending list.
+   The conversion bench reads 1.27 mV at ss_cold and 0.49 mV at tt (``signoff sim ...
+   conversion --corner ss_cold`` and ``--corner tt``), against the 1 mV budget. Three
+   designs were tried and recorded above: the passive switch (7.8 mV), the boosted gate at
+   0.13 um (1.9 mV) and at 0.35 um (1.27 mV). The line holds 1.12 to 1.26 pF (development
+   capacitance deck at 10 MHz, ss_cold), over the 1 pF budget, of which 0.66 pF are the
+   comparators' inputs, so the figure can only come down with a smaller comparator input.
+
+Tap pairs kicked unlike the signal pairs
+   The signal gates sit behind the mux and the tap gates sat on the ladder's 0.15 pF, so a
+   kick that depends on the gate level (0.84 V against 0.56 V at slice 15) moved the two
+   pairs differently. With the boosted mux and the taps wired to the comparator directly,
+   the untrimmed outer thresholds without mismatch still sat 6.9 mV inside +-280 mV at tt
+   and 5.8 mV at ss_cold and -40 C (development deck of the trim bench's three slices). Each
+   mux now also passes its tap pair to the comparator through an always-on copy of the
+   signal switch, with off devices that stand for the off path on the signal side, so both
+   pairs see the same source impedance in both modes. The outer thresholds then sit within
+   0.22 mV at tt and 0.63 mV at ss_cold over -40 to 85 C (kickback bench). The tap gates now
+   take the kick too, which slowed slice 15 at 10 mV from 713 ps (first cut) to 744 ps at
+   ss_cold (development delay deck from the clock source, without the clock tree); without
+   the tap path the boosted mux alone gave 647 ps.
+
+Whole quantizer against three slices (open)
+   Trimmed by its logic without mismatch, the whole quantizer's slices 1, 8 and 15 sit 0.56,
+   0.25 and 0.56 mV from the trim bench's three-slice circuit at the same codes at tt, and
+   0.56, 0.13 and 1.13 mV at ss_cold (kickback bench), where the 1 mV limit is missed at
+   slice 15. The whole quantizer's normal-mode centre lies 0.78 mV from the ideal at tt and
+   1.75 mV at ss_cold. The remaining shift is the kick of fifteen signal gates on a shared
+   line of 1.2 pF behind 100 ohm, which relaxes over the decision, while each tap carries two
+   tap gates; it scales with the comparator's kick, which is to be reduced at the
+   comparator.
+
+The estimated well loads of the mux now sit in the level above (``spice/vanflash.spice``
+and the trim bench): 5 fF on each line and 12 fF on each tap for every mux.
 
 Benches
 -------
@@ -179,9 +232,13 @@ Time step and threshold accuracy
    10 ps print step. Bisected thresholds then differed by 0.8 mV at slice 15 between
    trapezoidal and gear integration, and with trapezoidal integration between a 10 ps and a
    20 ps cap. With reltol 1e-4 and a 200 ps cap, thresholds at codes -15, 0, 2 and 7 equal
-   those with a 5 ps cap, at half the CPU time of the 10 ps cap. The trim, kickback and
-   delay benches use that setting, and the staircase and conversion benches, which read
-   codes 20 mV from any threshold, keep reltol 1e-3 with the same cap.
+   those with a 5 ps cap, at half the CPU time of the 10 ps cap. The delay bench uses that
+   setting, and the staircase and conversion benches, which read codes 20 mV from any
+   threshold, keep reltol 1e-3 with the same cap. With the boosted muxes the trim bench cost
+   11 minutes a run at reltol 1e-4. At reltol 1e-3 the thresholds of slices 1, 8 and 15
+   after a 0 and after a 1, at codes 0 and 4, were equal to those at 1e-4 but for one
+   0.25 mV step at slice 15, at half the CPU time (development deck of the trim bench, tt,
+   sample 1), so the trim and kickback benches now run at 1e-3.
 
 Delay bench cost
    The first delay bench took 11 minutes of CPU a run, because the 5 ps print step capped
@@ -201,8 +258,11 @@ Fuse codes lost at a restart
 
 Decision read between levels
    Sample 17 of the first whole run stopped on a latch output between levels, left by a
-   probe within a hair of the threshold. The bisection now repeats such a probe in the next
-   cycle, up to three times, and fails after that.
+   probe within a hair of the threshold. Such a probe is now taken again after a preset.
+   At ss_cold the slow comparator left slice 8 of the whole quantizer between levels at the
+   same probe four times running (development deck of the kickback bench), so a probe left
+   undecided twice now ends the search there, since it lies within the comparator's
+   metastable window.
 
 Inputs changed after the 700 MHz edge
    The delay bench changed its inputs 1.475 ns after each cycle's start, in the middle of
@@ -213,3 +273,47 @@ Inputs changed after the 700 MHz edge
    change three quarters into the cycle at either rate. The 0.66 ns at 700 MHz of the first
    whole run came from this fault; the bench now reads 0.52 ns there at tt, and every
    decision at tt and ff_hot takes its level (``signoff sim ... delay --corner tt,ff_hot``).
+
+Temperature lost at a restart
+   ``option temp`` followed by ``reset`` left every restart at the deck's own ``.temp`` line,
+   because reset restores it. The trim bench of the first cut therefore held its codes over
+   supply alone, at the corner's temperature, and the untrimmed thresholds of the kickback
+   bench came out equal at -40, 27 and 85 C. The temperature is now set after the reset, and
+   the session fails unless ngspice reports the transient at that temperature.
+
+Thresholds piled up at one distance
+   In 9 of the first 10 tt samples, slice 8 ended 1.25 to 1.5 mV from its ideal threshold
+   whatever its code (design review V6). The comparator has a memory: its threshold after a
+   1 lies 0.6 to 1.3 mV above that after a 0 at tt and 0.2 to 0.6 mV below it at ss_cold,
+   the same with ideal sources on its inputs as behind its mux (development memory deck).
+   The first cut's bisection let each probe follow whatever decision came before it, and a
+   model of it with half a millivolt of memory either side returns results that jump
+   between a few fixed values near +-1.4 mV rather than following the threshold. Every
+   probe now follows a preset cycle at a margin below the window, which fixes the decision
+   before it at 0, unless the cycle before already gave 0. The trimmed thresholds after a 0
+   and after a 1 are found together, each probe going to the search that the previous
+   decision belongs to, and the trim bench prints their difference as the memory of slices
+   1, 8 and 15 and takes the worse of the two as the threshold error. The memory itself is
+   the comparator's.
+
+Event-driven elements double the time points
+   Any XSPICE element in a deck, even a bridge on a static node, made ngspice take about
+   twice the time points of the same circuit without it (1907 against 910 over 40 ns of the
+   trim bench's circuit). The trim and kickback benches therefore run the logic's search in
+   one deck, read and fuse its codes there, and bisect the thresholds in a second deck whose
+   fuses are static sources, as in the other benches. The two decks hold the same analog
+   elements in the same order, so they draw the same mismatch, and the bench checks the
+   drawn threshold offsets of two devices in every held slice and fails if they differ.
+
+Trim bench cost
+   The trim bench holds slices 1, 8 and 15 in every run. At tt, sample 1, it took 3.4
+   minutes of CPU (1.4 for the search deck and 2.0 for the thresholds), against the 1.5
+   minutes that 60 runs a CI allow. The search deck simulates 47 cycles with the logic, and
+   the thresholds deck about 120 cycles at five conditions, where each probe needs close to
+   two cycles with its preset.
+
+Whole-quantizer trim run cost
+   The kickback bench runs the logic's search on the whole quantizer without mismatch, and
+   at code 0 every comparator sits exactly at its threshold in the first vote. It took 14.3
+   minutes of CPU at tt, of which 9.2 were the search, and 23.2 at ss_cold (``signoff sim
+   ... kickback``).
