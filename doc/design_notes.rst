@@ -213,13 +213,20 @@ Tap pairs kicked unlike the signal pairs
 
 Whole quantizer against three slices (open)
    Trimmed by its logic without mismatch, the whole quantizer's slices 1, 8 and 15 sit 0.56,
-   0.25 and 0.56 mV from the trim bench's three-slice circuit at the same codes at tt, and
-   0.56, 0.13 and 1.13 mV at ss_cold (kickback bench), where the 1 mV limit is missed at
-   slice 15. The whole quantizer's normal-mode centre lies 0.78 mV from the ideal at tt and
-   1.75 mV at ss_cold. The remaining shift is the kick of fifteen signal gates on a shared
-   line of 1.2 pF behind 100 ohm, which relaxes over the decision, while each tap carries two
-   tap gates; it scales with the comparator's kick, which is to be reduced at the
-   comparator.
+   0.25 and 0.56 mV from the trim bench's three-slice circuit at the same codes at tt, 0.56,
+   0.13 and 1.13 mV at ss_cold, and 4.38, 0.25 and 4.00 mV at ff_hot (kickback bench), so
+   the 1 mV limit is missed at ss_cold and ff_hot. The whole quantizer's normal-mode centre
+   lies 0.78, 1.75 and 5.25 mV from the ideal at tt, ss_cold and ff_hot. At ff_hot the outer
+   slices are pulled toward the centre. With the input lines driven stiffly instead of
+   through 100 ohm, slices 1 and 15 of the whole quantizer came within 1.9 mV of the ideal
+   after a 0 (development deck of the kickback bench at ff_hot), so the shift is carried by
+   the lines: while a slice integrates at its threshold, the slices whose inputs lie far
+   from their own thresholds decide at once and draw unequal gate charge from vinp and vinn
+   through their muxes. The disturbance seen by the slice has an area of about the source
+   resistance times that charge, whatever the line capacitance, so it comes down only with
+   a smaller decision-dependent kick in the comparator, or with inputs that are sampled at
+   the clock edge, which changes the mux into a sampling switch and needs a review of the
+   architecture.
 
 The estimated well loads of the mux now sit in the level above (``spice/vanflash.spice``
 and the trim bench): 5 fF on each line and 12 fF on each tap for every mux.
