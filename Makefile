@@ -47,11 +47,12 @@ signoff: build
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 	signoff run $(CONFIG)
 
-# kickback: slices 1, 8 and 15 of the whole quantizer after trim, in normal mode
+# the whole quantizer trimmed by its logic without mismatch, slices 1, 8 and 15 bisected
+# in normal mode against the trim bench's three slices, at typical
 kickback: build
 	signoff sim $(CONFIG) kickback --corner tt
 
-# input settling at the slow corner, run by hand
+# the conversion bench at the slow corner, where the input settling row is judged
 conversion-ss-cold: build
 	signoff sim $(CONFIG) conversion --corner ss_cold
 
