@@ -305,9 +305,9 @@ proc measure::bisect_record {state kind decision {retries 3}} {
         }
         if {[dict get $state undecided] >= 2} {
             set probe [bisect_probe $state]
-            set half [expr {[dict get $state resolution] / 2.0}]
-            dict set state low [expr {$probe - $half}]
-            dict set state high [expr {$probe + $half}]
+            set quarter [expr {[dict get $state resolution] / 4.0}]
+            dict set state low [expr {$probe - $quarter}]
+            dict set state high [expr {$probe + $quarter}]
             dict set state low_known 1
             dict set state high_known 1
         }

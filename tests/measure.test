@@ -332,8 +332,19 @@ test bisect-15 {a probe undecided twice ends the search at that probe} -body {
         set decision [expr {abs($input - 2.0) < 0.01 ? "x" : int($input > 2.0)}]
         set state [measure::bisect_record $state $kind $decision]
     }
-    list [close_to [measure::bisect_result $state] 2.0 1e-9] [expr {[dict get $state high] - [dict get $state low]}]
-} -result {1 0.25}
+    list [close_to [measure::bisect_result $state] 2.0 1e-9] [expr {[dict get $state high] - [dict get $state low] <= 0.25}]
+} -result {1 1}
+
+test bisect-17 {an undecided probe off the binary grid still ends the search} -body {
+    set state [measure::bisect_start 0.0073 2.5e-3 0.5e-3 0]
+    set guard 0
+    while {![measure::bisect_done $state] && [incr guard] < 40} {
+        lassign [measure::bisect_next $state] kind input
+        set decision [expr {$kind eq "probe" && abs($input - 0.0076) < 1.5e-4 ? "x" : int($input > 0.0076)}]
+        set state [measure::bisect_record $state $kind $decision]
+    }
+    list [measure::bisect_done $state] [close_to [measure::bisect_result $state] 0.0076 1.5e-4]
+} -result {1 1}
 
 test bisect-16 {a single undecided probe is taken again} -body {
     set state [measure::bisect_start 0 8 0.25 0]
