@@ -30,6 +30,7 @@ set drift_conditions {{1.08 -40} {1.08 85} {1.32 -40} {1.32 85}}
 set full_code 15
 
 lassign [trim::held_lines $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $held] lines saved sources
+set integration "trapezoidal"
 set fingerprint {}
 foreach k $held {
     lappend fingerprint [list xslice_$k.xcomparator.xm1 sg13_lv_nmos] [list xmux_$k.xm34 sg13_lv_pmos]
@@ -41,6 +42,9 @@ set search_deck [trim::write_deck [file join $folder trim_search.sp] "vanflash t
     [list {*}$lines {*}[trim::cosim_lines $library $held]]]
 set measure_deck [trim::write_deck [file join $folder trim_measure.sp] "vanflash trim bench, thresholds" \
     [list {*}$lines {*}[trim::fuse_lines $held]]]
+set gear_lines [lmap line $lines {expr {[string match ".option *" $line] ? "$line method=gear" : $line}}]
+set gear_deck [trim::write_deck [file join $folder trim_measure_gear.sp] "vanflash trim bench, thresholds" \
+    [list {*}$gear_lines {*}[trim::fuse_lines $held]]]
 
 # a script evaluated for every held slice with k set
 proc each_slice {script} {
@@ -88,55 +92,69 @@ if {[catch {
     lassign [trim::search $held] found fused
     trim::stop
 
-    trim::start $measure_deck [file join $folder trim_measure.log] $saved 0
-    trim::condition $trim_vdd $trim_temp
-    foreach device $fingerprint value $draw again [trim::draw $fingerprint] {
-        if {$value != $again} {
-            error "the search and measuring decks drew different mismatch: [lindex $device 0] has $value V and $again V"
-        }
-    }
-
-    # at typical also the untrimmed figures and one step
-    set ideal [each_slice {trim::ideal $k}]
-    set typical [expr {$corner_vdd == $trim_vdd && $corner_temp == $trim_temp}]
-    if {$typical} {
-        set own [own_figures]
-        set zero [lindex $own 0]
-        set step_one [at_codes [each_slice {expr 1}] [each_slice {expr {[dict get $zero $k] + 2e-3}}] 2e-3]
-    }
-    dict for {k code} $fused {
-        trim::set_fuse $k $code
-    }
-    lassign [trim::threshold_pairs $sources $ideal] trimmed trimmed_after_one
-    set boost [boost_peak]
-
-    # the fused code held over supply and temperature; elsewhere than typical the offset, range
-    # and cover are taken at the corner's own condition, one of these four
-    set drift [each_slice {expr 0.0}]
-    set drift_at [each_slice {string cat "the trim condition"}]
-    foreach point $drift_conditions {
-        lassign $point vdd temp
-        trim::condition $vdd $temp
-        set moved [trim::thresholds $sources $trimmed 2.5e-3 0.5e-3]
-        foreach k $held {
-            if {[trim::code $k] != [dict get $fused $k]} {
-                error "slice $k holds code [trim::code $k], not its fused [dict get $fused $k], at $vdd V and $temp C"
+    # a sample that stops on a time step too small is measured again with gear integration,
+    # which took 40 % more time where it was tried
+    foreach deck [list $measure_deck $gear_deck] {
+        if {![catch {
+            trim::start $deck [file join $folder [file rootname [file tail $deck]].log] $saved 0
+            trim::condition $trim_vdd $trim_temp
+            foreach device $fingerprint value $draw again [trim::draw $fingerprint] {
+                if {$value != $again} {
+                    error "the search and measuring decks drew different mismatch: [lindex $device 0] has $value V and $again V"
+                }
             }
-        }
-        foreach k $held {
-            set change [expr {[dict get $moved $k] - [dict get $trimmed $k]}]
-            if {abs($change) > abs([dict get $drift $k])} {
-                dict set drift $k $change
-                dict set drift_at $k "$vdd V and $temp C"
+
+            # at typical also the untrimmed figures and one step
+            set ideal [each_slice {trim::ideal $k}]
+            set typical [expr {$corner_vdd == $trim_vdd && $corner_temp == $trim_temp}]
+            if {$typical} {
+                set own [own_figures]
+                set zero [lindex $own 0]
+                set step_one [at_codes [each_slice {expr 1}] [each_slice {expr {[dict get $zero $k] + 2e-3}}] 2e-3]
             }
-        }
-        if {$vdd == $corner_vdd && $temp == $corner_temp} {
-            set own [own_figures]
             dict for {k code} $fused {
                 trim::set_fuse $k $code
             }
+            lassign [trim::threshold_pairs $sources $ideal] trimmed trimmed_after_one
+            set boost [boost_peak]
+
+            # the fused code held over supply and temperature; elsewhere than typical the offset, range
+            # and cover are taken at the corner's own condition, one of these four
+            set drift [each_slice {expr 0.0}]
+            set drift_at [each_slice {string cat "the trim condition"}]
+            foreach point $drift_conditions {
+                lassign $point vdd temp
+                trim::condition $vdd $temp
+                set moved [trim::thresholds $sources $trimmed 2.5e-3 0.5e-3]
+                foreach k $held {
+                    if {[trim::code $k] != [dict get $fused $k]} {
+                        error "slice $k holds code [trim::code $k], not its fused [dict get $fused $k], at $vdd V and $temp C"
+                    }
+                }
+                foreach k $held {
+                    set change [expr {[dict get $moved $k] - [dict get $trimmed $k]}]
+                    if {abs($change) > abs([dict get $drift $k])} {
+                        dict set drift $k $change
+                        dict set drift_at $k "$vdd V and $temp C"
+                    }
+                }
+                if {$vdd == $corner_vdd && $temp == $corner_temp} {
+                    set own [own_figures]
+                    dict for {k code} $fused {
+                        trim::set_fuse $k $code
+                    }
+                }
+                set boost [expr {max($boost, [boost_peak])}]
+            }
+        } message]} {
+            break
         }
-        set boost [expr {max($boost, [boost_peak])}]
+        trim::stop
+        if {$deck eq $gear_deck || ![string match "*Timestep too small*" $message]} {
+            error $message
+        }
+        set integration "gear, after a time step too small with trapezoidal integration"
+        unset -nocomplain own
     }
     if {![info exists own]} {
         error "the corner's own condition, $corner_vdd V and $corner_temp C, is none of the drift conditions"
@@ -175,6 +193,7 @@ puts "note: no noise is injected, because in trim mode the signal and tap pairs 
 puts "note: slices [join $held {, }] held, trimmed at $trim_vdd V and $trim_temp C, with the whole ladder"
 puts "note: the logic finds and fuses the codes, and the thresholds are bisected in a second deck with the same mismatch, whose static fuses hold those codes"
 puts "note: every threshold is bisected after a decision of 0, and the memory is the threshold after a 1 less that after a 0"
+puts "note: thresholds bisected with $integration integration"
 foreach k $held {
     puts [format "note: slice %d moved most at %s, by %+.3f mV" $k [dict get $drift_at $k] [expr {1e3 * [dict get $drift $k]}]]
 }
