@@ -300,8 +300,10 @@ Thresholds piled up at one distance
    before it at 0, unless the cycle before already gave 0. The trimmed thresholds after a 0
    and after a 1 are found together, each probe going to the search that the previous
    decision belongs to, and the trim bench prints their difference as the memory of slices
-   1, 8 and 15 and takes the worse of the two as the threshold error. The memory itself is
-   the comparator's.
+   1, 8 and 15 and takes the worse of the two as the threshold error. Over 20 samples at tt, slice 8's trimmed centre
+   (the mean of both thresholds) now spreads from -1.12 to +1.75 mV from the ideal, and the
+   memory of slices 1, 8 and 15 reads 0.56 to 1.44 mV (``signoff sim ... trim --corner tt
+   --samples 20``). The memory itself is the comparator's.
 
 Event-driven elements double the time points
    Any XSPICE element in a deck, even a bridge on a static node, made ngspice take about
@@ -313,14 +315,21 @@ Event-driven elements double the time points
    drawn threshold offsets of two devices in every held slice and fails if they differ.
 
 Trim bench cost
-   The trim bench holds slices 1, 8 and 15 in every run. At tt, sample 1, it took 3.4
-   minutes of CPU (1.4 for the search deck and 2.0 for the thresholds), against the 1.5
-   minutes that 60 runs a CI allow. The search deck simulates 47 cycles with the logic, and
-   the thresholds deck about 120 cycles at five conditions, where each probe needs close to
-   two cycles with its preset.
+   The trim bench holds slices 1, 8 and 15 in every run. It took 69.4 minutes of CPU for 20
+   samples at tt (3.5 a run) and 14.8 for 4 samples at ff_hot (3.7 a run), against the 1.5
+   minutes a run that 60 runs a CI allow. Of a run at tt, about 1.4 minutes are the search
+   deck, which simulates 47 cycles with the logic, and 2.0 the thresholds deck, about 120
+   cycles at five conditions, where each probe needs close to two cycles with its preset.
+
+Time step too small at ss_cold
+   One sample of 20 at ss_cold stopped on a time step too small at the node vrefp with
+   trapezoidal integration at reltol 1e-3. The same sample ran through with gear
+   integration in 4.5 minutes against about 3.2. A sample that stops so is now measured
+   again in a gear copy of the thresholds deck, and the bench prints which integration it
+   used.
 
 Whole-quantizer trim run cost
    The kickback bench runs the logic's search on the whole quantizer without mismatch, and
    at code 0 every comparator sits exactly at its threshold in the first vote. It took 14.3
-   minutes of CPU at tt, of which 9.2 were the search, and 23.2 at ss_cold (``signoff sim
-   ... kickback``).
+   minutes of CPU at tt, of which 9.2 were the search, 23.2 at ss_cold and 13.9 at ff_hot
+   (``signoff sim ... kickback``).
