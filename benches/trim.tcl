@@ -30,7 +30,7 @@ set drift_conditions {{1.08 -40} {1.08 85} {1.32 -40} {1.32 85}}
 set full_code 15
 
 lassign [trim::held_lines $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $held] lines saved sources
-set integration "trapezoidal"
+set integration "trapezoidal integration"
 set fingerprint {}
 foreach k $held {
     lappend fingerprint [list xslice_$k.xcomparator.xm1 sg13_lv_nmos] [list xmux_$k.xm34 sg13_lv_pmos]
@@ -153,7 +153,7 @@ if {[catch {
         if {$deck eq $gear_deck || ![string match "*Timestep too small*" $message]} {
             error $message
         }
-        set integration "gear, after a time step too small with trapezoidal integration"
+        set integration "gear integration, after trapezoidal integration stopped on a time step too small"
         unset -nocomplain own
     }
     if {![info exists own]} {
@@ -193,7 +193,7 @@ puts "note: no noise is injected, because in trim mode the signal and tap pairs 
 puts "note: slices [join $held {, }] held, trimmed at $trim_vdd V and $trim_temp C, with the whole ladder"
 puts "note: the logic finds and fuses the codes, and the thresholds are bisected in a second deck with the same mismatch, whose static fuses hold those codes"
 puts "note: every threshold is bisected after a decision of 0, and the memory is the threshold after a 1 less that after a 0"
-puts "note: thresholds bisected with $integration integration"
+puts "note: thresholds bisected with $integration"
 foreach k $held {
     puts [format "note: slice %d moved most at %s, by %+.3f mV" $k [dict get $drift_at $k] [expr {1e3 * [dict get $drift $k]}]]
 }
