@@ -316,8 +316,8 @@ Event-driven elements double the time points
 
 Trim bench cost
    The trim bench holds slices 1, 8 and 15 in every run. It took 69.4 minutes of CPU for 20
-   samples at tt (3.5 a run) and 14.8 for 4 samples at ff_hot (3.7 a run), against the 1.5
-   minutes a run that 60 runs a CI allow. Of a run at tt, about 1.4 minutes are the search
+   samples at tt (3.5 a run), 58.7 for 20 at ss_cold (2.9 a run) and 14.8 for 4 at ff_hot
+   (3.7 a run), against the 1.5 minutes a run that 60 runs a CI allow. Of a run at tt, about 1.4 minutes are the search
    deck, which simulates 47 cycles with the logic, and 2.0 the thresholds deck, about 120
    cycles at five conditions, where each probe needs close to two cycles with its preset.
 
@@ -326,7 +326,8 @@ Time step too small at ss_cold
    trapezoidal integration at reltol 1e-3. The same sample ran through with gear
    integration in 4.5 minutes against about 3.2. A sample that stops so is now measured
    again in a gear copy of the thresholds deck, and the bench prints which integration it
-   used.
+   used; in the next 20 samples at ss_cold, sample 6 took that path and the other 19 did
+   not.
 
 Whole-quantizer trim run cost
    The kickback bench runs the logic's search on the whole quantizer without mismatch, and
