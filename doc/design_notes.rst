@@ -144,8 +144,8 @@ Trim-mode mux
 Floating switch gates
    A self-bootstrapped transmission gate held its gates only weakly, so each gate followed
    earlier input levels and the NMOS stayed weak after a falling step. A four-code step
-   settled to 4.9 mV at ss_cold (development settling deck). The gates are now driven
-   statically.
+   settled to 4.9 mV at ss_cold (development settling deck). The gates were then driven
+   statically from the mode select, and are now held on a rail that the clock refreshes.
 
 PMOS well on vdd
    With the PMOS wells on vdd, the PMOS was weak below 0.66 V, and switches wide enough to
@@ -155,9 +155,9 @@ PMOS well on vdd
 
 Narrow NMOS fingers
    At ss_cold the lv NMOS is much weaker in narrow fingers (106 kohm um at 0.62 V with
-   1.25 um fingers against 31 kohm um at 10 um, development on-resistance deck). The normal
-   path NMOS is drawn as one finger, 2.5 um wide at 0.35 um, which gives at most 4.03 kohm
-   over 0.54 to 0.86 V at ss_cold.
+   1.25 um fingers against 31 kohm um at 10 um, development on-resistance deck). The switch
+   NMOS are drawn as single fingers; the first cut's 2.5 um at 0.35 um gave at most
+   4.03 kohm over 0.54 to 0.86 V at ss_cold.
 
 Settling and kick on the input lines
    The conversion bench at ss_cold (``make conversion-ss-cold``) read a worst input error of
