@@ -18,8 +18,8 @@ xclock clk clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10 clk11 clk12 clk13 
 + clkb1 clkb2 clkb3 clkb4 clkb5 clkb6 clkb7 clkb8 clkb9 clkb10 clkb11 clkb12 clkb13 clkb14 clkb15 vdd 0 clock_tree
 
 * the other twelve slices load the tree through their clocked devices alone: switches and
-* resets at their integration-phase nodes, the latch tail and the kick dummies behind their
-* resistor. A whole comparator in each cost half of the bench's time.
+* resets at their integration-phase nodes, the latch tail, the kick dummies behind their
+* resistor and the mux's boost inverter. A whole comparator in each cost half of the bench's time.
 .subckt clock_load clk clkb vdd
 xswitch_p drain_p clk xnode 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 xswitch_n drain_n clk xnode 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
@@ -33,6 +33,8 @@ xdummy_tp dummy high dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdummy_tn dummy low dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xwire_clk clk 0 cparasitic C=2f
 xwire_clkb clkb 0 cparasitic C=2f
+xboost_p boost_in clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xboost_n boost_in clk 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 vdrain_p drain_p 0 0.6
 vdrain_n drain_n 0 0.6
 vxnode xnode 0 0.3
@@ -63,8 +65,12 @@ rinp inp_source vinp 100
 rinn inn_source vinn 100
 xwire_vinp vinp 0 cparasitic C=25f
 xwire_vinn vinn 0 cparasitic C=25f
-xmux vinp vinn tapp tapn trim_en inp inn vdd 0 trim_mux
-xslice inp inn tapp tapn clk clkb sign mag mag mag mag trim_en d db vdd 0 slice
+xwell_vinp vinp 0 cparasitic C=5f
+xwell_vinn vinn 0 cparasitic C=5f
+xwell_tapp tapp 0 cparasitic C=12f
+xwell_tapn tapn 0 cparasitic C=12f
+xmux vinp vinn tapp tapn trim_en clk inp inn refp refn vdd 0 trim_mux
+xslice inp inn refp refn clk clkb sign mag mag mag mag trim_en d db vdd 0 slice
 xload_d 0 d 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xload_db 0 db 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xwire_d d 0 cparasitic C=15f
@@ -109,6 +115,13 @@ foreach clock_period 2n 1.4286n
   tran 5p 400n 0 200p
   let supply = v(vdd)[length(v(vdd)) - 1]
   let temperature = v(temperature)[length(v(temperature)) - 1]
+
+  * two cycles for the muxes' gate boost to come up
+  let pause_index = pause_index + 2
+  let pause = 1.025n + pause_index * period + offset
+  delete all
+  stop when time > $&pause
+  resume
 
   * all three codes at 500 MHz at both temperature ends, and code zero alone at 700 MHz at
   * 27 C and 1.2 V, where the stretch row is judged and no 500 MHz row is

@@ -21,8 +21,10 @@ rinp vinp_source vinp 100
 rinn vinn_source vinn 100
 rclock clock_source clk 100
 rclockb clockb_source clkb 100
-xmux vinp vinn tapp tapn normal inp inn vdd 0 trim_mux
-xcomparator inp inn tapp tapn clk clkb dip din outp outn vdd 0 comparator
+xwell_vinp vinp 0 cparasitic C=5f
+xwell_vinn vinn 0 cparasitic C=5f
+xmux vinp vinn tapp tapn normal clk inp inn refp refn vdd 0 trim_mux
+xcomparator inp inn refp refn clk clkb dip din outp outn vdd 0 comparator
 xtrim dip din code code code code code normal vdd 0 trim_array
 xlatch outp outn d db vdd 0 sr_latch
 xwire_dip dip 0 cparasitic C=4.5f
@@ -31,8 +33,8 @@ xwire_outp outp 0 cparasitic C=1.8f
 xwire_outn outn 0 cparasitic C=1.8f
 xwire_inp inp 0 cparasitic C=1f
 xwire_inn inn 0 cparasitic C=1f
-xwire_refp tapp 0 cparasitic C=1f
-xwire_refn tapn 0 cparasitic C=1f
+xwire_refp refp 0 cparasitic C=1f
+xwire_refn refn 0 cparasitic C=1f
 xwire_clk clk 0 cparasitic C=2f
 xwire_clkb clkb 0 cparasitic C=2f
 xtest_p test_p dip cparasitic C=0.2f
@@ -59,8 +61,10 @@ xclocked15 inp15 inn15 t15 t1 clock_source clockb_source test_p test_n code norm
 rinp vinp_source vinp 100
 rinn vinn_source vinn 100
 vnormal normal 0 0
-xmux vinp vinn tapp tapn normal inp inn vdd 0 trim_mux
-xcomparator inp inn tapp tapn clock clockb dip din outp outn vdd 0 comparator
+xwell_vinp vinp 0 cparasitic C=5f
+xwell_vinn vinn 0 cparasitic C=5f
+xmux vinp vinn tapp tapn normal clock inp inn refp refn vdd 0 trim_mux
+xcomparator inp inn refp refn clock clockb dip din outp outn vdd 0 comparator
 vhold_p dip hold_p 0
 vhold_n din hold_n 0
 hcurrent_p current_p 0 vhold_p 1k
@@ -71,8 +75,10 @@ rinp vinp_source vinp 100
 rinn vinn_source vinn 100
 vnormal normal 0 0
 vcode code 0 0
-xmux vinp vinn tapp tapn normal inp inn vdd 0 trim_mux
-xcomparator inp inn tapp tapn 0 vdd dip din outp outn vdd 0 comparator
+xwell_vinp vinp 0 cparasitic C=5f
+xwell_vinn vinn 0 cparasitic C=5f
+xmux vinp vinn tapp tapn normal 0 inp inn refp refn vdd 0 trim_mux
+xcomparator inp inn refp refn 0 vdd dip din outp outn vdd 0 comparator
 xtrim dip din code code code code code normal vdd 0 trim_array
 xwire_dip dip 0 cparasitic C=4.5f
 xwire_din din 0 cparasitic C=4.5f
