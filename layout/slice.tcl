@@ -5,10 +5,10 @@
 # (one gate net for fingers whose gates are joined), in the schematics' own terms
 set devices {
     c_quad  {nmos 1.75 1.0  10 {vss vss xp vss xn vss xn vss xp vss vss} {vss inp refn refp inn inn refp refn inp vss}}
-    c_m5    {nmos 3.0  0.13 2  {dip xp dip}          clk}
-    c_m6    {nmos 3.0  0.13 2  {din xn din}          clk}
-    c_m7    {pmos 1.0  0.13 1  {dip vdd}             clk}
-    c_m8    {pmos 1.0  0.13 1  {din vdd}             clk}
+    c_m5    {nmos 3.0  0.13 2  {xp dip xp}          clk}
+    c_m6    {nmos 3.0  0.13 2  {xn din xn}          clk}
+    c_m7    {pmos 1.0  0.13 2  {vdd dip vdd}        clk}
+    c_m8    {pmos 1.0  0.13 2  {vdd din vdd}        clk}
     c_m9    {nmos 1.0  1.0  1  {nd nd}               inp}
     c_m10   {nmos 1.0  1.0  1  {nd nd}               inn}
     c_m11   {nmos 1.0  1.0  1  {nd nd}               refp}
@@ -19,8 +19,19 @@ set devices {
     c_m15   {pmos 3.0  0.2  1  {outn tl}             outp}
     c_m16   {nmos 1.0  0.13 1  {outp vss}            outn}
     c_m17   {nmos 1.0  0.13 1  {outn vss}            outp}
-    c_m18   {nmos 3.0  0.3  2  {outp vss outp}       dip}
-    c_m19   {nmos 3.0  0.3  2  {outn vss outn}       din}
+    c_m18   {nmos 3.0  0.3  2  {vss outp vss}       dip}
+    c_m19   {nmos 3.0  0.3  2  {vss outn vss}       din}
+    c_m20   {pmos 6.0  0.13 2  {fs dip fs}          din}
+    c_m21   {pmos 6.0  0.13 2  {fs din fs}          dip}
+    c_m22   {pmos 4.0  0.13 4  {vdd fs vdd fs vdd}  cut}
+    c_m23   {pmos 0.6  0.13 1  {outp_low vdd}       outp}
+    c_m24   {nmos 0.15 0.13 1  {outp_low vss}       outp}
+    c_m25   {pmos 0.6  0.13 1  {outn_low vdd}       outn}
+    c_m26   {nmos 0.15 0.13 1  {outn_low vss}       outn}
+    c_m27   {pmos 0.6  0.13 1  {cut vdd}            outp_low}
+    c_m28   {pmos 0.6  0.13 1  {cut vdd}            outn_low}
+    c_m29   {nmos 0.6  0.13 1  {cut cut_mid}        outp_low}
+    c_m30   {nmos 0.6  0.13 1  {cut_mid vss}        outn_low}
 
     t_m1    {pmos 0.6  0.13 1  {signb vdd}           sign}
     t_m2    {nmos 0.3  0.13 1  {signb vss}           sign}
@@ -64,27 +75,27 @@ set devices {
     t_m40   {pmos 0.15 0.13 1  {hn vdd}              sign}
     t_m41   {nmos 0.6  0.13 1  {hn mhn}              trim_en}
     t_m42   {nmos 0.6  0.13 1  {mhn vss}             sign}
-    t_m43   {nmos 0.15 0.14 1  {cp0 cp0}             dip}
-    t_m44   {nmos 0.15 0.14 2  {cp1 cp1 cp1}         dip}
-    t_m45   {nmos 0.15 0.14 4  {cp2 cp2 cp2 cp2 cp2} dip}
-    t_m46   {nmos 0.15 0.14 8  {cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3} dip}
-    t_m47   {nmos 0.15 0.165 1 {hp hp}               dip}
-    t_m48   {nmos 0.15 0.13 1  {hp hp}               din}
-    t_m49   {nmos 0.15 0.14 1  {cn0 cn0}             din}
-    t_m50   {nmos 0.15 0.14 2  {cn1 cn1 cn1}         din}
-    t_m51   {nmos 0.15 0.14 4  {cn2 cn2 cn2 cn2 cn2} din}
-    t_m52   {nmos 0.15 0.14 8  {cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3} din}
-    t_m53   {nmos 0.15 0.165 1 {hn hn}               din}
-    t_m54   {nmos 0.15 0.13 1  {hn hn}               dip}
+    t_m43   {nmos 0.34 0.14 1  {cp0 cp0}             dip}
+    t_m44   {nmos 0.34 0.14 2  {cp1 cp1 cp1}         dip}
+    t_m45   {nmos 0.34 0.14 4  {cp2 cp2 cp2 cp2 cp2} dip}
+    t_m46   {nmos 0.34 0.14 8  {cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3} dip}
+    t_m47   {nmos 0.34 0.165 1 {hp hp}               dip}
+    t_m48   {nmos 0.34 0.13 1  {hp hp}               din}
+    t_m49   {nmos 0.34 0.14 1  {cn0 cn0}             din}
+    t_m50   {nmos 0.34 0.14 2  {cn1 cn1 cn1}         din}
+    t_m51   {nmos 0.34 0.14 4  {cn2 cn2 cn2 cn2 cn2} din}
+    t_m52   {nmos 0.34 0.14 8  {cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3} din}
+    t_m53   {nmos 0.34 0.165 1 {hn hn}               din}
+    t_m54   {nmos 0.34 0.13 1  {hn hn}               dip}
 
     l_m1    {pmos 1.2  0.13 1  {xs vdd}              outp}
-    l_m2    {nmos 0.5  0.13 1  {xs vss}              outp}
-    l_m3    {pmos 1.2  0.13 2  {d vdd d}             xs}
-    l_m4    {nmos 0.75 0.13 1  {db vss}              outp}
+    l_m2    {nmos 0.75 0.13 1  {xs vss}              outp}
+    l_m3    {pmos 2.0  0.13 2  {vdd d vdd}             xs}
+    l_m4    {nmos 1.2  0.13 1  {db vss}              outp}
     l_m5    {pmos 1.2  0.13 1  {xr vdd}              outn}
-    l_m6    {nmos 0.5  0.13 1  {xr vss}              outn}
-    l_m7    {pmos 1.2  0.13 2  {db vdd db}           xr}
-    l_m8    {nmos 0.75 0.13 1  {d vss}               outn}
+    l_m6    {nmos 0.75 0.13 1  {xr vss}              outn}
+    l_m7    {pmos 2.0  0.13 2  {vdd db vdd}           xr}
+    l_m8    {nmos 1.2  0.13 1  {d vss}               outn}
     l_m9    {pmos 0.3  0.13 1  {d vdd}               db}
     l_m10   {nmos 0.3  0.13 1  {d vss}               db}
     l_m11   {pmos 0.3  0.13 1  {db vdd}              d}
@@ -94,9 +105,10 @@ set devices {
 # rows from top to bottom: centre devices, then each side from the axis outward; the
 # left side is the mirror image of the right, so dip and din see the same wiring
 set rows {
-    latch_p  {{}              {l_m1 l_m3 l_m9}                {l_m5 l_m7 l_m11}}
-    latch_n  {{}              {l_m2 l_m4 l_m10}               {l_m6 l_m8 l_m12}}
+    latch_p  {{}              {l_m1 l_m3 l_m9 c_m23 c_m27}    {l_m5 l_m7 l_m11 c_m25 c_m28}}
+    latch_n  {{}              {l_m2 l_m4 l_m10 c_m24 c_m29}   {l_m6 l_m8 l_m12 c_m26 c_m30}}
     comp_p   {c_m13           {c_m14 c_m7}                    {c_m15 c_m8}}
+    pair     {c_m22           {c_m20}                         {c_m21}}
     comp_n   {{}              {c_m16 c_m18 c_m5}              {c_m17 c_m19 c_m6}}
     caps     {{}              {t_m43 t_m44 t_m45 t_m46 t_m47 t_m54} {t_m49 t_m50 t_m51 t_m52 t_m53 t_m48}}
     quad     {c_quad          {c_m12 c_m9 c_r1}               {c_m11 c_m10}}
@@ -109,12 +121,14 @@ set rows {
 # horizontal tracks of each channel, nearest the row first; nets in one entry share a
 # track and must not overlap
 set tracks {
-    latch_p.gate {{outp outn} {xs xr} d db}
-    latch_p.sd   {{xs xr} {d db} vdd}
-    latch_n.gate {{outp outn} d db}
-    latch_n.sd   {{xs xr} d db vss}
+    latch_p.gate {{outp outn} {xs xr} d db {outp_low outn_low}}
+    latch_p.sd   {{xs xr} {d db} {outp_low outn_low} cut vdd}
+    latch_n.gate {{outp outn} d db {outp_low outn_low}}
+    latch_n.sd   {{xs xr} d db {outp_low outn_low} cut cut_mid vss}
     comp_p.gate  {clk outn outp clkb}
     comp_p.sd    {{dip din} {outp outn} tl vdd}
+    pair.gate    {din dip cut}
+    pair.sd      {{dip din} fs vdd}
     comp_n.gate  {{dip din} clk outn outp clk}
     comp_n.sd    {{dip din} {xp xn} {outp outn} vss}
     quad.gate    {inp refn refp inn vss clkb}
@@ -132,8 +146,8 @@ set tracks {
 # wire near dip has its twin near din. The comparator's own nets run over the devices
 # next to the axis, to keep their tracks short; the rest run beside the rows
 set columns {
-    inner_left  {dip outp xp xs d clk clkb inp refn}
-    inner_right {din outn xn xr db clk clkb inn refp}
+    inner_left  {dip outp xp xs d clk clkb inp refn outp_low cut}
+    inner_right {din outn xn xr db clk clkb inn refp outn_low cut}
     outer_left  {cp0 cp1 cp2 cp3 hp signb mag0 mag1 mag2 mag3 trim_en vdd vss}
     outer_right {cn0 cn1 cn2 cn3 hn sign mag0 mag1 mag2 mag3 trim_en vdd vss}
 }
@@ -228,7 +242,7 @@ proc generate {name spec} {
     # short, with its diffusion one step further out, and widened by a strip of poly
     # after placement
     if {round($length / 0.005) % 2} {
-        set options [list w $width l [expr {$length - 0.005}] nf $fingers guard 1 diff_poly_space 0.075]
+        set options [list w $width l [expr {$length - 0.005}] nf $fingers guard 1 diff_poly_space 0.075 gate_to_diffcont 0.195]
         if {$fingers != 1} {
             fail "$name: an odd length needs a single finger"
         }
@@ -240,7 +254,7 @@ proc generate {name spec} {
     }
     # narrow and single fingers carry no vias of their own; their gate contacts sit
     # further out so that the landings clear the stripes
-    if {$fingers == 1 || $width < 1.0} {
+    if {$fingers == 1 || $width <= 1.0} {
         lappend options viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.45
     }
     return [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$options]
@@ -278,7 +292,7 @@ proc terminals {name spec} {
         lappend result [list ring {*}[label_at $name B]]
         return $result
     }
-    set layer [expr {$fingers == 1 || $width < 1.0 ? "metal1" : "metal2"}]
+    set layer [expr {$fingers == 1 || $width <= 1.0 ? "metal1" : "metal2"}]
     if {$fingers == 1} {
         lassign [label_at $name D] x0 y0
         lassign [label_at $name S] x1
@@ -361,6 +375,7 @@ foreach {row plan} $rows {
         set edge [expr {$edge + [lindex $size($name) 2] - [lindex $size($name) 0] + $device_gap}]
     }
     dict set row_members $row $members
+    puts "row $row: [format %.2f $row_bottom] to [format %.2f [expr {$row_bottom + $height}]]"
 }
 
 # terminals and their landings; the ring of each row is joined along its lower edge
