@@ -23,7 +23,8 @@ set devices {
     c_m19   {nmos 3.0  0.3  2  {vss outn vss}       din}
     c_m20   {pmos 6.0  0.13 2  {fs dip fs}          din}
     c_m21   {pmos 6.0  0.13 2  {fs din fs}          dip}
-    c_m22   {pmos 4.0  0.13 4  {vdd fs vdd fs vdd}  cut}
+    c_m22a  {pmos 4.0  0.13 2  {vdd fs vdd}         cut}
+    c_m22b  {pmos 4.0  0.13 2  {vdd fs vdd}         cut}
     c_m23   {pmos 0.6  0.13 1  {outp_low vdd}       outp}
     c_m24   {nmos 0.15 0.13 1  {outp_low vss}       outp}
     c_m25   {pmos 0.6  0.13 1  {outn_low vdd}       outn}
@@ -107,8 +108,7 @@ set devices {
 set rows {
     latch_p  {{}              {l_m1 l_m3 l_m9 c_m23 c_m27}    {l_m5 l_m7 l_m11 c_m25 c_m28}}
     latch_n  {{}              {l_m2 l_m4 l_m10 c_m24 c_m29}   {l_m6 l_m8 l_m12 c_m26 c_m30}}
-    comp_p   {c_m13           {c_m14 c_m7}                    {c_m15 c_m8}}
-    pair     {c_m22           {c_m20}                         {c_m21}}
+    comp_p   {c_m13           {c_m14 c_m7 c_m20 c_m22a}       {c_m15 c_m8 c_m21 c_m22b}}
     comp_n   {{}              {c_m16 c_m18 c_m5}              {c_m17 c_m19 c_m6}}
     caps     {{}              {t_m43 t_m44 t_m45 t_m46 t_m47 t_m54} {t_m49 t_m50 t_m51 t_m52 t_m53 t_m48}}
     quad     {c_quad          {c_m12 c_m9 c_r1}               {c_m11 c_m10}}
@@ -125,11 +125,9 @@ set tracks {
     latch_p.sd   {{xs xr} {d db} {outp_low outn_low} cut vdd}
     latch_n.gate {{outp outn} d db {outp_low outn_low}}
     latch_n.sd   {{xs xr} d db {outp_low outn_low} cut cut_mid vss}
-    comp_p.gate  {clk outn outp clkb}
-    comp_p.sd    {{dip din} {outp outn} tl vdd}
-    pair.gate    {din dip cut}
-    pair.sd      {{dip din} fs vdd}
-    comp_n.gate  {{dip din} clk outn outp clk}
+    comp_p.gate  {clk outn outp clk clkb cut din dip cut}
+    comp_p.sd    {{dip din} {outp outn} tl fs vdd}
+    comp_n.gate  {{dip din} clk outn outp}
     comp_n.sd    {{dip din} {xp xn} {outp outn} vss}
     quad.gate    {inp refn refp inn vss clkb}
     quad.sd      {vss xp xn vss nd}
@@ -163,7 +161,7 @@ set ports {inp inn refp refn clk clkb sign mag0 mag1 mag2 mag3 trim_en d db vdd 
 # rules of thumb for this kit: wires 0.2 um, via landings 0.3 um, tracks 0.6 um apart
 set wire 0.2
 set landing 0.3
-set pitch 0.6
+set pitch 0.55
 set device_gap 0.3
 set channel_margin 0.5
 set column_margin 1.5
@@ -254,7 +252,7 @@ proc generate {name spec} {
     }
     # narrow and single fingers carry no vias of their own; their gate contacts sit
     # further out so that the landings clear the stripes
-    if {$fingers == 1 || $width <= 1.0} {
+    if {$name ne "c_quad"} {
         lappend options viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.45
     }
     return [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$options]
@@ -292,7 +290,7 @@ proc terminals {name spec} {
         lappend result [list ring {*}[label_at $name B]]
         return $result
     }
-    set layer [expr {$fingers == 1 || $width <= 1.0 ? "metal1" : "metal2"}]
+    set layer [expr {$name ne "c_quad" ? "metal1" : "metal2"}]
     if {$fingers == 1} {
         lassign [label_at $name D] x0 y0
         lassign [label_at $name S] x1
@@ -534,8 +532,8 @@ foreach {net ends} $column_ends {
         fail "column of $net joins nothing"
     }
     foreach x [dict get $column_x $net] {
-        rect metal5 [expr {$x - $wire / 2}] [expr {[tcl::mathfunc::min {*}$ends] - $pitch / 2}] \
-            [expr {$x + $wire / 2}] [expr {[tcl::mathfunc::max {*}$ends] + $pitch / 2}]
+        rect metal5 [expr {$x - $wire / 2}] [expr {[tcl::mathfunc::min {*}$ends] - $landing}] \
+            [expr {$x + $wire / 2}] [expr {[tcl::mathfunc::max {*}$ends] + $landing}]
     }
 }
 foreach {net used} $channels_of {
