@@ -162,7 +162,8 @@ set ports {inp inn refp refn clk clkb sign mag0 mag1 mag2 mag3 trim_en d db vdd 
 set wire 0.2
 set landing 0.3
 set pitch 0.55
-set device_gap 0.3
+set device_gap 0.4
+set ring_margin 0.46
 set channel_margin 0.5
 set column_margin 1.5
 
@@ -230,22 +231,22 @@ proc landing {x y from direction} {
 }
 
 # devices
-proc generate {name spec} {
+proc generate {name spec guard} {
     lassign $spec kind width length fingers
     if {$kind eq "rppd"} {
-        return [magic::gencell_makecell sg13g2::rppd w $width l $length guard 1 bar 0]
+        return [magic::gencell_makecell sg13g2::rppd w $width l $length guard $guard bar 0]
     }
     # the generator centres the gate on its own origin, so a length that is an odd
     # number of grid steps comes out one step long; such a gate is drawn one step
     # short, with its diffusion one step further out, and widened by a strip of poly
     # after placement
     if {round($length / 0.005) % 2} {
-        set options [list w $width l [expr {$length - 0.005}] nf $fingers guard 1 diff_poly_space 0.075 gate_to_diffcont 0.195]
+        set options [list w $width l [expr {$length - 0.005}] nf $fingers guard $guard diff_poly_space 0.075 gate_to_diffcont 0.195]
         if {$fingers != 1} {
             fail "$name: an odd length needs a single finger"
         }
     } else {
-        set options [list w $width l $length nf $fingers guard 1]
+        set options [list w $width l $length nf $fingers guard $guard]
     }
     if {$fingers > 1} {
         lappend options conn_gates [expr {$name ne "c_quad"}]
@@ -278,7 +279,7 @@ proc shift {name x y} {
     return $bounds
 }
 
-# terminal positions: stripe centres, gate contact tops, and the ring's lower edge
+# terminal positions: stripe centres and gate contact tops
 proc terminals {name spec} {
     lassign $spec kind width length fingers stripes gates
     set result {}
@@ -287,7 +288,6 @@ proc terminals {name spec} {
         lassign [label_at $name R2] x2 y2
         lappend result [list [lindex $stripes 0] $x1 $y1 metal2 up]
         lappend result [list [lindex $stripes 1] $x2 $y2 metal2 down]
-        lappend result [list ring {*}[label_at $name B]]
         return $result
     }
     set layer [expr {$name ne "c_quad" ? "metal1" : "metal2"}]
@@ -315,7 +315,6 @@ proc terminals {name spec} {
         lappend result [list $net [expr {$x0 + ($index + 0.5) * $step}] $top $layer up]
         incr index
     }
-    lappend result [list ring {*}[label_at $name B]]
     return $result
 }
 
@@ -333,10 +332,20 @@ load slice
 units microns
 box values 0 0 0 0
 
-# placement, row by row from the top; each device is first placed aside so that
-# its size is known, then moves to its place
+# placement, row by row from the top. Devices are drawn without rings of their own, and
+# every row gets one ring; each device's own ring, measured from a ringed copy, sets how
+# far the row's ring must stay from it
+set aside 1000
 foreach {name spec} $devices {
-    set cell($name) [generate $name $spec]
+    set cell($name) [generate $name $spec 0]
+    set ringed [generate $name $spec 1]
+    box values $aside 0 $aside 0
+    getcell $ringed
+    identify probe
+    select cell probe
+    lassign [box values] x1 y1 x2 y2
+    delete
+    set ring_half($name) [list [expr {($x2 - $x1) / 2.0 - $ring_margin}] [expr {($y2 - $y1) / 2.0 - $ring_margin}]]
 }
 set y 0
 set channel_y {}
@@ -345,60 +354,65 @@ foreach {row plan} $rows {
     set members [concat $centre $left $right]
     set height 0
     foreach name $members {
-        set size($name) [place $name $cell($name) [expr {1000 + 20 * [llength [array names size]]}] 0 [expr {$name in $left}]]
-        set height [expr {max($height, [lindex $size($name) 3] - [lindex $size($name) 1])}]
+        set size($name) [place $name $cell($name) [expr {$aside + 20 * [llength [array names size]]}] 0 [expr {$name in $left}]]
+        set height [expr {max($height, 2 * ([lindex $ring_half($name) 1] + $ring_margin))}]
     }
 
     set gate_bottom [expr {$y - 2 * $channel_margin - [llength [dict get $tracks $row.gate]] * $pitch}]
     set row_bottom [expr {$gate_bottom - $height}]
+    set ring_bottom [expr {$row_bottom + $ring_margin}]
     dict set channel_y $row.gate [expr {$gate_bottom + $channel_margin}]
     dict set channel_y $row.sd [expr {$row_bottom - $channel_margin}]
     set y [expr {$row_bottom - 2 * $channel_margin - [llength [dict get $tracks $row.sd]] * $pitch}]
 
+    # devices stand on the ring's lower edge, each at its own ring's distance
+    foreach name $members {
+        lassign $size($name) x1 y1 x2 y2
+        set device_bottom($name) [expr {$ring_bottom + [lindex $ring_half($name) 1] - ($y2 - $y1) / 2.0}]
+    }
     set half [expr {$device_gap / 2.0}]
     if {$centre ne ""} {
         set half [expr {([lindex $size($centre) 2] - [lindex $size($centre) 0]) / 2.0}]
-        shift $centre [expr {-$half}] $row_bottom
+        shift $centre [expr {-$half}] $device_bottom($centre)
         set half [expr {$half + $device_gap}]
     }
     set edge [expr {-$half}]
     foreach name $left {
         set edge [expr {$edge - ([lindex $size($name) 2] - [lindex $size($name) 0])}]
-        shift $name $edge $row_bottom
+        shift $name $edge $device_bottom($name)
         set edge [expr {$edge - $device_gap}]
     }
     set edge $half
     foreach name $right {
-        shift $name $edge $row_bottom
+        shift $name $edge $device_bottom($name)
         set edge [expr {$edge + [lindex $size($name) 2] - [lindex $size($name) 0] + $device_gap}]
     }
     dict set row_members $row $members
-    puts "row $row: [format %.2f $row_bottom] to [format %.2f [expr {$row_bottom + $height}]]"
+    dict set row_ring $row $ring_bottom
 }
 
-# terminals and their landings; the ring of each row is joined along its lower edge
-# and taken down at the row's left end
+# terminals and their landings, then the row's ring, taken down at its lower left corner
 set stubs {}
 set row_left 1e9
 set row_right -1e9
 foreach {row plan} $rows {
-    set left_end 1e9
-    set right_end -1e9
-    set ring_y {}
+    set ring_left 1e9
+    set ring_right -1e9
+    set ring_bottom [dict get $row_ring $row]
+    set ring_top -1e9
     foreach name [dict get $row_members $row] {
         set spec [dict get $devices $name]
         set kind [lindex $spec 0]
         select cell $name
         set size($name) [box values]
         select clear
-        set left_end [expr {min($left_end, [lindex $size($name) 0])}]
-        set right_end [expr {max($right_end, [lindex $size($name) 2])}]
+        lassign $size($name) x1 y1 x2 y2
+        lassign $ring_half($name) half_x half_y
+        set ring_left [expr {min($ring_left, ($x1 + $x2) / 2.0 - $half_x)}]
+        set ring_right [expr {max($ring_right, ($x1 + $x2) / 2.0 + $half_x)}]
+        set ring_top [expr {max($ring_top, ($y1 + $y2) / 2.0 + $half_y)}]
         foreach terminal [terminals $name $spec] {
             lassign $terminal net x y layer direction
-            if {$net eq "ring"} {
-                set ring_y $y
-                continue
-            }
             set y [landing $x $y $layer $direction]
             set channel [expr {$direction eq "up" ? "$row.gate" : "$row.sd"}]
             dict lappend stubs $channel [list $net $x $y]
@@ -419,18 +433,17 @@ foreach {row plan} $rows {
         }
     }
     set rail [expr {[lindex [dict get $devices [lindex [dict get $row_members $row] 0]] 0] eq "pmos" ? "vdd" : "vss"}]
-    set tap_x [expr {$left_end - 0.7}]
-    rect metal1 [expr {$tap_x - 0.15}] [expr {$ring_y - 0.08}] [expr {$right_end - 0.46}] [expr {$ring_y + 0.08}]
-    dict lappend stubs $row.sd [list $rail $tap_x [landing $tap_x $ring_y metal1 down]]
+    set ring_left [snap $ring_left]
+    set ring_right [snap $ring_right]
+    box values $ring_left [snap $ring_bottom] $ring_right [snap $ring_top]
     if {$rail eq "vdd"} {
-        set top -1e9
-        foreach name [dict get $row_members $row] {
-            set top [expr {max($top, [lindex $size($name) 3])}]
-        }
-        rect nwell [expr {$tap_x - 0.6}] [lindex $size([lindex [dict get $row_members $row] 0]) 1] $right_end $top
+        sg13g2::nwell_draw
+    } else {
+        sg13g2::subconn_guard_draw
     }
-    set row_left [expr {min($row_left, $tap_x - 0.6)}]
-    set row_right [expr {max($row_right, $right_end)}]
+    dict lappend stubs $row.sd [list $rail $ring_left [landing $ring_left $ring_bottom metal1 down]]
+    set row_left [expr {min($row_left, $ring_left - $ring_margin)}]
+    set row_right [expr {max($row_right, $ring_right + $ring_margin)}]
 }
 
 # columns, placed alike on both sides of the axis
