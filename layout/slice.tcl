@@ -254,7 +254,10 @@ proc generate {name spec guard} {
     # narrow and single fingers carry no vias of their own; their gate contacts sit
     # further out so that the landings clear the stripes
     if {$name ne "c_quad"} {
-        lappend options viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.45
+        lappend options viasrc 0 viadrn 0 viagate 0
+    }
+    if {$fingers == 1 || $width < 1.0} {
+        lappend options gate_to_polycont 0.45
     }
     return [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$options]
 }
