@@ -112,8 +112,8 @@ set rows {
     comp_n   {{}              {c_m16 c_m18 c_m5}              {c_m17 c_m19 c_m6}}
     caps     {{}              {t_m43 t_m44 t_m45 t_m46 t_m47 t_m54} {t_m49 t_m50 t_m51 t_m52 t_m53 t_m48}}
     quad     {c_quad          {c_m12 c_m9 c_r1}               {c_m11 c_m10}}
-    trim_p   {t_m1            {t_m3 t_m4 t_m7 t_m8 t_m11 t_m12 t_m15 t_m16 t_m35 t_m36}
-                              {t_m19 t_m20 t_m23 t_m24 t_m27 t_m28 t_m31 t_m32 t_m39 t_m40}}
+    trim_p1  {t_m1            {t_m3 t_m4 t_m7 t_m8 t_m11}     {t_m19 t_m20 t_m23 t_m24 t_m27}}
+    trim_p2  {{}              {t_m12 t_m15 t_m16 t_m35 t_m36} {t_m28 t_m31 t_m32 t_m39 t_m40}}
     trim_n   {t_m2            {t_m5 t_m6 t_m9 t_m10 t_m13 t_m14 t_m17 t_m18 t_m37 t_m38}
                               {t_m21 t_m22 t_m25 t_m26 t_m29 t_m30 t_m33 t_m34 t_m41 t_m42}}
 }
@@ -133,8 +133,10 @@ set tracks {
     quad.sd      {vss xp xn vss nd}
     caps.gate    {{dip din}}
     caps.sd      {{cp0 cn0} {cp1 cn1} {cp2 cn2} {cp3 cn3} hp hn vss}
-    trim_p.gate  {mag0 mag1 mag2 mag3 trim_en sign signb}
-    trim_p.sd    {{cp0 cn0} {cp1 cn1} {cp2 cn2} {cp3 cn3} {hp hn} signb vdd}
+    trim_p1.gate {mag0 mag1 mag2 sign signb}
+    trim_p1.sd   {{cp0 cn0} {cp1 cn1} {cp2 cn2} signb vdd}
+    trim_p2.gate {mag3 trim_en sign signb}
+    trim_p2.sd   {{cp2 cn2} {cp3 cn3} {hp hn} vdd}
     trim_n.gate  {mag0 mag1 mag2 mag3 trim_en sign signb}
     trim_n.sd    {{cp0 cn0} {cp1 cn1} {cp2 cn2} {cp3 cn3} {hp hn} {mcp0 mcp1 mcp2 mcp3 mhp mcn0 mcn1 mcn2 mcn3 mhn} signb vss}
 }
@@ -165,7 +167,6 @@ set pitch 0.55
 set device_gap 0.4
 set ring_margin 0.46
 set channel_margin 0.5
-set column_margin 1.5
 
 proc fail {message} {
     puts stderr "slice.tcl: $message"
@@ -450,9 +451,10 @@ foreach {row plan} $rows {
 }
 
 # columns, placed alike on both sides of the axis
-set extent [expr {max(-$row_left, $row_right) + $column_margin}]
+set inner_start [expr {$device_gap + $pitch}]
+set outer_start [expr {$inner_start + [llength [dict get $columns inner_left]] * $pitch}]
 set column_x {}
-foreach {group start} [list inner [expr {$device_gap + $pitch}] outer $extent] {
+foreach {group start} [list inner $inner_start outer $outer_start] {
     foreach {side sign} {left -1 right 1} {
         set index 0
         foreach net [dict get $columns ${group}_$side] {
