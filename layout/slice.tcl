@@ -118,6 +118,9 @@ set rows {
                               {t_m21 t_m22 t_m25 t_m26 t_m29 t_m30 t_m33 t_m34 t_m41 t_m42}}
 }
 
+# devices placed against the upper edge of their row, to keep the gate drops short
+set hanging {c_m13}
+
 # horizontal tracks of each channel, nearest the row first; nets in one entry share a
 # track and must not overlap
 set tracks {
@@ -125,7 +128,7 @@ set tracks {
     latch_p.sd   {{xs xr} {d db} {outp_low outn_low} cut vdd}
     latch_n.gate {{outp outn} d db {outp_low outn_low}}
     latch_n.sd   {{xs xr} d db {outp_low outn_low} cut cut_mid vss}
-    comp_p.gate  {clk outn outp clk clkb cut din dip cut}
+    comp_p.gate  {cut din dip cut clk outn outp clk clkb}
     comp_p.sd    {{dip din} {outp outn} tl fs vdd}
     comp_n.gate  {{dip din} clk outn outp}
     comp_n.sd    {{dip din} {xp xn} {outp outn} vss}
@@ -369,10 +372,16 @@ foreach {row plan} $rows {
     dict set channel_y $row.sd [expr {$row_bottom - $channel_margin}]
     set y [expr {$row_bottom - 2 * $channel_margin - [llength [dict get $tracks $row.sd]] * $pitch}]
 
-    # devices stand on the ring's lower edge, each at its own ring's distance
+    # devices stand on the ring's lower edge, or hang from its upper edge where their
+    # gates matter more than their stripes, each at its own ring's distance
     foreach name $members {
         lassign $size($name) x1 y1 x2 y2
-        set device_bottom($name) [expr {$ring_bottom + [lindex $ring_half($name) 1] - ($y2 - $y1) / 2.0}]
+        set half_y [lindex $ring_half($name) 1]
+        set centre_y [expr {$ring_bottom + $half_y}]
+        if {$name in $hanging} {
+            set centre_y [expr {$ring_bottom + $height - 2 * $ring_margin - $half_y}]
+        }
+        set device_bottom($name) [expr {$centre_y - ($y2 - $y1) / 2.0}]
     }
     set half [expr {$device_gap / 2.0}]
     if {$centre ne ""} {
