@@ -12,7 +12,7 @@ SEQUENCES := tests/cases/staircase.spice tests/cases/conversion.spice
 
 all: build conversion
 
-build: netlists cosim
+build: netlists cosim layout
 
 netlists: $(NETLISTS)
 
