@@ -79,4 +79,4 @@ build/gds/slice.gds: build/gds/slice_magic.gds layout/extblock.py
 
 # the plot in the design notes
 layout-plot: build/gds/slice.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/slice_layout.png 900
+	$(PYTHON_EXE) layout/plot.py $< doc/slice_layout.png 400

@@ -169,7 +169,7 @@ set landing 0.3
 set pitch 0.55
 set device_gap 0.4
 set ring_margin 0.46
-set channel_margin 0.5
+set channel_margin 0.3
 
 proc fail {message} {
     puts stderr "slice.tcl: $message"
