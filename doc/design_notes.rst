@@ -434,28 +434,61 @@ Layout
 ------
 
 The slice (comparator, trim array and SR latch) is drawn by ``layout/slice.tcl`` in Magic
-from the kit's device generators, and ``make layout`` writes it to ``build/gds/slice.gds``.
-Every device size, the net of every source, drain and gate, the rows, the channel tracks
-and the columns are tables at the top of the script, and the drawing follows them. The
-schematic that LVS compares against is ``xschem/slice.sch``, which holds the comparator,
-trim array and latch schematics and no wire loads.
+from the kit's device generators, and ``make build`` (or ``make layout``) writes it to
+``build/gds/slice.gds``. Every device size, the net of every source, drain and gate, the
+rows, the channel tracks and the columns are tables at the top of the script, and the
+drawing follows them. The schematic that LVS compares against is ``xschem/slice.sch``,
+which holds the comparator, trim array and latch schematics and no wire loads.
 
-The devices stand in rows, each device in its own guard ring, and each row is mirrored
-about the slice's vertical axis: the dip side of the comparator, the cp and hp halves of
-the trim array and the set side of the latch lie left of the axis, and their partners are
-their mirror images on the right. From the top the rows are the latch PMOS and NMOS, the
-comparator PMOS, the comparator NMOS, the trim capacitors, the input quad, and the trim
-decode PMOS and NMOS. Gates are taken up into a channel above their row and sources and
-drains down into a channel below it, on Metal3, to horizontal Metal4 tracks. Vertical
-Metal5 columns join the channels. The comparator's own nets run in columns over the
-devices next to the axis, and the trim and supply nets beside the rows. A net without a
-mirror partner (clk, clkb, the magnitude bits, vdd, vss) has a column on each side, so
-that every wire beside dip has its twin beside din.
+The devices stand in rows mirrored about the slice's vertical axis. The dip side of the
+comparator, the cp and hp halves of the trim array and the set side of the latch lie left
+of the axis, and their partners are their mirror images on the right. The devices of a row
+are drawn without rings of their own and share one guard ring, a ptap ring for NMOS rows
+and an ntap ring in an NWell for PMOS rows. Each device keeps the distance to that ring
+that the generator gives its own ring. From the top the rows are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - latch PMOS
+     - latch M1, M3, M5, M7, M9, M11 and the cut logic's M23, M25, M27, M28
+   * - latch NMOS
+     - latch M2, M4, M6, M8, M10, M12 and the cut logic's M24, M26, M29, M30
+   * - comparator PMOS
+     - M13 on the axis, M14 and M15, M7 and M8, the cross-coupled pair M20 and M21, and
+       M22 as two 8 um halves, one on each side
+   * - comparator NMOS
+     - M16 and M17, M18 and M19, M5 and M6
+   * - trim capacitors
+     - trim array M43 to M54, the dip capacitors left and the din capacitors right
+   * - input quad
+     - the quad on the axis, M9 to M12 and R1 beside it
+   * - trim decode PMOS (two rows)
+     - trim array M1, M3, M4, M7, M8, M11, M12, M15, M16, M19, M20, M23, M24, M27, M28,
+       M31, M32, M35, M36, M39, M40
+   * - trim decode NMOS
+     - trim array M2, M5, M6, M9, M10, M13, M14, M17, M18, M21, M22, M25, M26, M29, M30,
+       M33, M34, M37, M38, M41, M42
+
+Sources and drains are drawn on Metal1 only. Gates are taken up into a channel above
+their row and sources and drains down into a channel below it, on Metal3, to horizontal
+Metal4 tracks. Vertical Metal5 columns join the channels. The comparator's nets run in
+columns next to the axis and the trim and supply nets in columns beside them, all over
+the rows. A net without a mirror partner (clk, clkb, cut, the magnitude bits, vdd, vss)
+has a column on each side, so that every wire beside dip has its twin beside din. Devices
+stand on the lower edge of their row's ring, except the latch tail M13, which hangs from
+the upper edge to keep the clkb drop short. Where a device has two or four fingers, the
+drain on the critical node (dip, din, d and db) is the inner stripe, as the schematic's
+junction areas assume.
 
 The input quad is one ten-finger device with a dummy at each end. Its fingers are placed
 X A B C D D C B A X, where A is M1 (inp), B is M4 (refn), C is M3 (refp) and D is M2
 (inn), so the four devices share one centroid. A and B share the xp drain stripes and C
-and D the xn ones. The xp and xn tracks under the quad are drawn equally long.
+and D the xn ones. The xp and xn tracks under the quad are drawn equally long. Above the
+comparator PMOS the gates of M20 and M21 cross to their columns on tracks of their own,
+each between two cut tracks, so that dip and din see the same neighbours.
 
 The ports are labelled on their Metal5 columns. Magic writes the rppd without its
 EXTBlock (111/0) layer, and ``layout/extblock.py`` adds it over the resistor (its PolyRes
@@ -463,7 +496,7 @@ body and the GatPoly heads that touch it, grown by 0.18 um). ``make layout-plot`
 ``doc/slice_layout.png``.
 
 .. image:: slice_layout.png
-   :width: 60%
+   :width: 25%
 
 .. list-table:: Drawn slice, ``signoff run signoff/slice.toml``
    :header-rows: 1
@@ -473,14 +506,40 @@ body and the GatPoly heads that touch it, grown by 0.18 um). ``make layout-plot`
    * - DRC, the kit's KLayout deck
      - no errors
    * - LVS against ``xschem/slice.sch``
-     - match
+     - match, 97 devices and 16 ports
    * - Size
-     - 78.4 um by 94.8 um, 7428 um2
+     - 27.5 um by 102.3 um, 2814 um2
    * - Check times
-     - drc 13 to 16 s alone (86 s beside two simulations), lvs 2 s, pex 2 s
+     - drc 11 to 16 s alone (21 s beside two simulations), lvs 2 to 3 s, pex 2 s
    * - Extracted wiring capacitance
-     - 679 fF, of which dip and din 23.6 fF each, outp and outn 21.2 fF each, d and db
-       17.9 and 17.5 fF, clk and clkb 15.4 and 18.0 fF, xp and xn 11.6 and 11.7 fF
+     - 563 fF, of which dip and din 28.8 and 28.7 fF, outp and outn 21.9 and 22.2 fF,
+       clk and clkb 20.4 and 19.9 fF, d and db 16.7 and 15.4 fF, xp and xn 11.6 and 11.5 fF
+   * - Centre threshold at code 0, tt
+     - +1.25 mV at -40 and 85 C, where the schematic gives -0.25 and +0.25 mV (bisection
+       to 1 mV, ``signoff sim signoff/slice.toml slice_delay --corner tt``, with and
+       without ``--schematic``)
+
+.. list-table:: Slice delay row on the extracted slice, limit 0.65 ns (``signoff run signoff/slice.toml``)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 85 C
+   * - tt
+     - 0.530 ns
+     - 0.695 ns
+   * - ss_cold
+     - 0.855 ns
+     - 0.955 ns
+   * - ff_hot
+     - 0.417 ns
+     - 0.633 ns
+
+The slice is 27.5 um wide, so a column of fifteen slices along that side is about 410 um
+long, where the floorplan for the wire estimates assumed about 15 um of pitch and 250 um
+of line. Every femtofarad that the drawing adds on dip and din also dilutes the trim
+capacitors. Code 15 moved the centre threshold by 16.5 mV at -40 C and 20.5 mV at 85 C on
+the extracted slice at tt, against 30.0 and 36.3 mV on the schematic (same runs).
 
 Cuts lost off Magic's grid
    The first drawing extracted 143 nets where the schematic has 47, with no contact
@@ -496,10 +555,27 @@ Half-unit capacitor length off the grid
    0.065 um of the contact's diffusion (Gat.d), so these two devices are generated with
    a diffusion-to-poly space of 0.075 um, which moves their contacts out by one grid step.
 
+Contact too close to the widened half-unit gate
+   At 0.34 um the half-unit capacitors are wider than a contact's diffusion, and the
+   generator ignores the diffusion-to-poly space there. The 5 nm strip then left their
+   diffusion contacts 0.105 um from the gate (Cnt.f, 0.11 um). They are now generated with
+   the gate-to-contact distance raised from 0.19 to 0.195 um.
+
 Resistor not recognised
    Magic draws the rppd body as PolyRes with GatPoly only under the heads, so a marker
    grown from the GatPoly alone covered the heads and left the resistor unrecognised by
    LVS. The marker now covers the PolyRes body as well.
+
+Metal2 notch in the 1 um PMOS pair
+   Drawn with their own Metal2 stripes, the two-finger reset devices M7 and M8 (1 um
+   fingers) left 0.125 um between a stripe and its landing (M2.b). Every device but the
+   quad now has Metal1 stripes and lands on Metal2 through its own via, which also took
+   2 to 3 fF off dip and din.
+
+Metal5 stubs under the minimum area
+   With the tracks 0.55 um apart, a port column that meets a single track (inp, refn) was
+   0.14 um2 of Metal5 (M5.d, 0.144 um2). Every column now runs a landing's width past its
+   last track.
 
 Offset from one-sided routing
    With every column beside the widest rows and clk, clkb and the supplies in one column
@@ -510,21 +586,59 @@ Offset from one-sided routing
    and outn tracks arranged alike, the centre threshold was 8.3 mV, and -7.4 mV once the
    comparator's columns had moved next to the axis. That offset came from xp and xn,
    whose tracks under the quad differed by 0.9 fF, and which share charge with dip and
-   din when clk rises. With those tracks drawn
-   equally long the centre threshold is 1.25 mV, with about 0.2 fF left between xp and xn.
+   din when clk rises. With those tracks drawn equally long the centre threshold was
+   1.25 mV, with about 0.2 fF left between xp and xn. This was the earlier comparator.
+
+Offset from the cross-coupled pair's tracks
+   With M20 and M21 in the comparator PMOS row, the gate tracks ran clk, outn, outp,
+   clkb, din, dip and cut from the row up. dip then lay beside cut (2.2 fF) and din beside
+   clkb, 1.6 fF more on dip than on din to cut and 0.8 fF less to clkb. The centre
+   threshold came out at +11.75 mV at tt and -40 C, and at 85 C no decision at code 15
+   came within the cycle, because the bisection window no longer held the threshold
+   (``signoff sim signoff/slice.toml slice_delay --corner tt``). With din and dip each
+   between two cut tracks the two nets differ by 0.15 fF and the centre threshold is
+   +1.75 mV on the same run.
 
 Slow after extraction (open)
-   The slice delay row holds the drawn slice alone to 0.65 ns, the macro's 0.85 ns less the
-   clock tree's 0.20 ns. The first drawing did not decide within the clock's high half at
-   10 mV, with 50 fF of wiring on outp and outn and 33 fF on dip and din against the 1 to
-   2 fF that the schematics had estimated. Columns beside the axis for the comparator's
-   nets brought these to 21 and 25 fF and the delay to 0.728 ns, and the trim capacitors
-   placed next to the comparator rows to 0.727 ns (both ``signoff sim signoff/slice.toml
-   slice_delay --corner tt --at temp=27``). The schematic of the same slice, with no wire
-   loads, takes 0.394 ns on that bench. In ``signoff run signoff/slice.toml`` the drawn
-   slice took 0.715 and 0.757 ns at tt (-40 and 85 C) and 0.449 and 0.525 ns at ff_hot,
-   and at ss_cold it made no decision at 10 mV before the next clock edge at either
-   temperature, which the bench counts as the whole 2 ns cycle. The wiring is dominated by
-   the rows' length and the channels between them, so the next step is a more compact
-   floorplan with the latch beside the comparator, which waits for the comparator's final
-   sizes.
+   The slice delay row holds the drawn slice alone to 0.65 ns, the macro's 0.85 ns less
+   the clock tree's 0.20 ns. The schematic of the slice, with no wire loads, takes 0.353
+   and 0.451 ns at tt (-40 and 85 C) and 0.543 and 0.617 ns at ss_cold, and with the
+   schematic's own estimates added (4.5 fF on dip and din, 1.8 fF on outp and outn, 2 fF
+   on clk and clkb, 1 fF on each input) it takes 0.652 ns at ss_cold and 85 C (a
+   development copy of the slice netlist with those loads, on the slice bench with
+   ``signoff sim``). The attempts on the present comparator, each on
+   ``signoff sim signoff/slice.toml slice_delay --corner tt`` at 85 C:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Drawing
+        - Size
+        - dip wiring
+        - Delay
+      * - earlier floorplan, M20 and M21 beside M7 and M8, Metal2 stripes
+        - 77.2 by 99.7 um
+        - 36.1 fF
+        - 2.0 ns (no code-15 decision within the cycle, from the offset above)
+      * - Metal1 stripes, dip and din tracks alike
+        - 77.2 by 102.3 um
+        - 33.6 fF
+        - 0.729 ns
+      * - one guard ring a row
+        - 56.2 by 100.9 um
+        - 29.7 fF
+        - 0.697 ns
+      * - trim decode in two PMOS rows, trim columns beside the comparator's, tracks
+          0.2 um nearer their rows
+        - 27.5 by 102.3 um
+        - 28.8 fF
+        - 0.695 ns
+
+   Of the 28.8 fF on dip, about 9 fF are the trim capacitors' gates and their track (the
+   same drawing extracted with those gates on vss), and about 11 fF couple inside the
+   devices that hold dip: the gate of M18 to its outp drains (4.1 fF), the drain of M20 to
+   its fs sources (3.9 fF) and the drain of M5 to its xp sources (2.8 fF). These stripes are
+   as the generator draws them, so the schematic's 4.5 fF on dip cannot be reached by
+   routing alone. Gathering the trim capacitors into the comparator NMOS row took 1.8 fF
+   off dip and made the slice 36.7 um wide, and four fingers of 3 um for M20 and M21 added
+   1 fF on dip, so neither was kept.
