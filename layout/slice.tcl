@@ -118,6 +118,9 @@ set rows {
                               {t_m21 t_m22 t_m25 t_m26 t_m29 t_m30 t_m33 t_m34 t_m41 t_m42}}
 }
 
+# trim capacitors with their gates contacted at the top alone, to keep poly off dip and din
+set top_contact_only {c_m18 c_m19 c_m20 c_m21 t_m43 t_m44 t_m45 t_m46 t_m48 t_m49 t_m50 t_m51 t_m52 t_m54}
+
 # devices placed against the upper edge of their row, to keep the gate drops short
 set hanging {c_m13}
 
@@ -236,6 +239,7 @@ proc landing {x y from direction} {
 
 # devices
 proc generate {name spec guard} {
+    global top_contact_only
     lassign $spec kind width length fingers
     if {$kind eq "rppd"} {
         return [magic::gencell_makecell sg13g2::rppd w $width l $length guard $guard bar 0]
@@ -262,6 +266,9 @@ proc generate {name spec guard} {
     }
     if {$fingers == 1 || $width < 1.0} {
         lappend options gate_to_polycont 0.45
+    }
+    if {$name in $top_contact_only} {
+        lappend options botc 0
     }
     return [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$options]
 }
@@ -353,6 +360,11 @@ foreach {name spec} $devices {
     lassign [box values] x1 y1 x2 y2
     delete
     set ring_half($name) [list [expr {($x2 - $x1) / 2.0 - $ring_margin}] [expr {($y2 - $y1) / 2.0 - $ring_margin}]]
+    # the generator's ring leaves a gate end without a contact 0.22 um from the ring's
+    # pSD, so such devices keep 0.1 um more from the ring (pSD.j, 0.3 um)
+    if {$name in $top_contact_only} {
+        lset ring_half($name) 1 [expr {[lindex $ring_half($name) 1] + 0.1}]
+    }
 }
 set y 0
 set channel_y {}
@@ -431,7 +443,7 @@ foreach {row plan} $rows {
             dict lappend stubs $channel [list $net $x $y]
         }
         # the unused lower gate contact of a single finger needs more metal
-        if {$kind ne "rppd" && [lindex $spec 3] == 1} {
+        if {$kind ne "rppd" && [lindex $spec 3] == 1 && $name ni $top_contact_only} {
             lassign [label_at $name D] x0 y0
             lassign [label_at $name S] x1
             lassign [label_at $name G] xg yg
