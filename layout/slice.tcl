@@ -118,8 +118,15 @@ set rows {
                               {t_m21 t_m22 t_m25 t_m26 t_m29 t_m30 t_m33 t_m34 t_m41 t_m42}}
 }
 
-# trim capacitors with their gates contacted at the top alone, to keep poly off dip and din
-set top_contact_only {c_m18 c_m19 c_m20 c_m21 t_m43 t_m44 t_m45 t_m46 t_m48 t_m49 t_m50 t_m51 t_m52 t_m54}
+# gates contacted at the top alone, to keep poly and metal off the nets that they carry;
+# the quad keeps both contacts and the two half-unit capacitors need their lower one for
+# the poly strip that widens them
+set top_contact_only {}
+foreach {name spec} $devices {
+    if {[lindex $spec 0] ne "rppd" && $name ni {c_quad t_m47 t_m53}} {
+        lappend top_contact_only $name
+    }
+}
 
 # devices placed against the upper edge of their row, to keep the gate drops short
 set hanging {c_m13}
