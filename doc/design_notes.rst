@@ -472,8 +472,10 @@ that the generator gives its own ring. From the top the rows are:
      - trim array M2, M5, M6, M9, M10, M13, M14, M17, M18, M21, M22, M25, M26, M29, M30,
        M33, M34, M37, M38, M41, M42
 
-Sources and drains are drawn on Metal1 only. Gates are taken up into a channel above
-their row and sources and drains down into a channel below it, on Metal3, to horizontal
+Sources and drains are drawn on Metal1 only. Every gate is contacted at its upper end
+alone, except the quad's and those of the two half-unit capacitors, whose lower contact
+holds the poly strip that widens them. Gates are taken up into a channel above their row
+and sources and drains down into a channel below it, on Metal3, to horizontal
 Metal4 tracks. Vertical Metal5 columns join the channels. The comparator's nets run in
 columns next to the axis and the trim and supply nets in columns beside them, all over
 the rows. A net without a mirror partner (clk, clkb, cut, the magnitude bits, vdd, vss)
@@ -508,12 +510,12 @@ body and the GatPoly heads that touch it, grown by 0.18 um). ``make layout-plot`
    * - LVS against ``xschem/slice.sch``
      - match, 97 devices and 16 ports
    * - Size
-     - 27.5 um by 102.3 um, 2814 um2
+     - 27.5 um by 101.5 um, 2791 um2
    * - Check times
-     - drc 11 to 16 s alone (21 s beside two simulations), lvs 2 to 3 s, pex 2 s
+     - drc 11 to 16 s alone (21 to 31 s beside two simulations), lvs 2 to 5 s, pex 2 to 3 s
    * - Extracted wiring capacitance
-     - 563 fF, of which dip and din 28.8 and 28.7 fF, outp and outn 21.9 and 22.2 fF,
-       clk and clkb 20.4 and 19.9 fF, d and db 16.7 and 15.4 fF, xp and xn 11.6 and 11.5 fF
+     - 532 fF, of which dip and din 24.2 and 24.1 fF, outp and outn 20.4 and 20.7 fF,
+       clk and clkb 18.7 and 19.4 fF, d and db 16.1 and 14.8 fF, xp and xn 11.5 and 11.4 fF
    * - Centre threshold at code 0, tt
      - +1.25 mV at -40 and 85 C, where the schematic gives -0.25 and +0.25 mV (bisection
        to 1 mV, ``signoff sim signoff/slice.toml slice_delay --corner tt``, with and
@@ -526,19 +528,19 @@ body and the GatPoly heads that touch it, grown by 0.18 um). ``make layout-plot`
      - -40 C
      - 85 C
    * - tt
-     - 0.530 ns
-     - 0.695 ns
+     - 0.512 ns
+     - 0.688 ns
    * - ss_cold
-     - 0.855 ns
-     - 0.955 ns
+     - 0.808 ns
+     - 0.922 ns
    * - ff_hot
-     - 0.417 ns
-     - 0.633 ns
+     - 0.411 ns
+     - 0.664 ns
 
 The slice is 27.5 um wide, so a column of fifteen slices along that side is about 410 um
 long, where the floorplan for the wire estimates assumed about 15 um of pitch and 250 um
 of line. Every femtofarad that the drawing adds on dip and din also dilutes the trim
-capacitors. Code 15 moved the centre threshold by 16.5 mV at -40 C and 20.5 mV at 85 C on
+capacitors. Code 15 moved the centre threshold by 17.5 mV at -40 C and 20.5 mV at 85 C on
 the extracted slice at tt, against 30.0 and 36.3 mV on the schematic (same runs).
 
 Cuts lost off Magic's grid
@@ -571,6 +573,15 @@ Metal2 notch in the 1 um PMOS pair
    fingers) left 0.125 um between a stripe and its landing (M2.b). Every device but the
    quad now has Metal1 stripes and lands on Metal2 through its own via, which also took
    2 to 3 fF off dip and din.
+
+pSD too close to a gate end without a contact
+   With their gates contacted at the top alone, the trim capacitors' lower gate ends came
+   0.22 um from the row ring's pSD (pSD.j, 0.3 um), because the generator sets its ring
+   for a device with both contacts. A device contacted at the top alone now keeps 0.1 um
+   more from its row's ring. Moving those gate contacts nearer the diffusion as well
+   brought the landings within 0.18 um of each other on Metal1, Metal2 and Via1 (214
+   errors) and took nothing off dip, so the 0.45 um contact distance of narrow and single
+   fingers stays.
 
 Metal5 stubs under the minimum area
    With the tracks 0.55 um apart, a port column that meets a single track (inp, refn) was
@@ -633,11 +644,26 @@ Slow after extraction (open)
         - 27.5 by 102.3 um
         - 28.8 fF
         - 0.695 ns
+      * - trim capacitors and M18 to M21 contacted at the top alone
+        - 27.5 by 102.4 um
+        - 24.3 fF
+        - 0.696 ns
+      * - every gate but four contacted at the top alone
+        - 27.5 by 101.5 um
+        - 24.2 fF
+        - 0.688 ns
 
-   Of the 28.8 fF on dip, about 9 fF are the trim capacitors' gates and their track (the
+   The last two drawings took 4.6 fF off dip, which shortened the code-0 delay at 85 C from
+   0.652 to 0.622 ns, but the worst case at code 15 (slice 15, rising) moved by 7 ps only.
+   At ff_hot and 85 C that case went from 0.633 to 0.664 ns (``signoff run
+   signoff/slice.toml``), while code 0 takes 0.54 ns. There the extracted slice at code 15
+   rises in 0.664 ns and falls in 0.506 ns at slice 15, where the schematic takes 0.406 and
+   0.400 ns (``signoff sim signoff/slice.toml slice_delay --corner ff_hot``, with and
+   without ``--schematic``). The cause of that difference is not found yet.
+   Of the 24.2 fF left on dip, 5.8 fF are the trim capacitors' gates and their track (the
    same drawing extracted with those gates on vss), and about 11 fF couple inside the
    devices that hold dip: the gate of M18 to its outp drains (4.1 fF), the drain of M20 to
-   its fs sources (3.9 fF) and the drain of M5 to its xp sources (2.8 fF). These stripes are
+   its fs sources (3.8 fF) and the drain of M5 to its xp sources (2.8 fF). These stripes are
    as the generator draws them, so the schematic's 4.5 fF on dip cannot be reached by
    routing alone. Gathering the trim capacitors into the comparator NMOS row took 1.8 fF
    off dip and made the slice 36.7 um wide, and four fingers of 3 um for M20 and M21 added
