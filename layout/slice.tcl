@@ -156,8 +156,8 @@ set tracks {
 
 # vertical columns joining the channels; each left column has its mirror image on the
 # right, and a net without a mirror partner has a column on both sides, so that every
-# wire near dip has its twin near din. The comparator's own nets run over the devices
-# next to the axis, to keep their tracks short; the rest run beside the rows
+# wire near dip has its twin near din. The comparator's own nets run next to the axis,
+# to keep their tracks short, and the rest beside them; all run over the rows
 set columns {
     inner_left  {dip outp xp xs d clk clkb inp refn outp_low cut}
     inner_right {din outn xn xr db clk clkb inn refp outn_low cut}
@@ -173,7 +173,7 @@ set matched {
 
 set ports {inp inn refp refn clk clkb sign mag0 mag1 mag2 mag3 trim_en d db vdd vss}
 
-# rules of thumb for this kit: wires 0.2 um, via landings 0.3 um, tracks 0.6 um apart
+# rules of thumb for this kit: wires 0.2 um, via landings 0.3 um, tracks 0.55 um apart
 set wire 0.2
 set landing 0.3
 set pitch 0.55
@@ -266,8 +266,8 @@ proc generate {name spec guard} {
     if {$fingers > 1} {
         lappend options conn_gates [expr {$name ne "c_quad"}]
     }
-    # narrow and single fingers carry no vias of their own; their gate contacts sit
-    # further out so that the landings clear the stripes
+    # stripes stay on Metal1 except in the quad; the gate contacts of narrow and single
+    # fingers sit further out so that the landings clear the stripes
     if {$name ne "c_quad"} {
         lappend options viasrc 0 viadrn 0 viagate 0
     }
