@@ -458,7 +458,7 @@ that the generator gives its own ring. From the top the rows are:
      - latch M2, M4, M6, M8, M10, M12 and the cut logic's M24, M26, M29, M30
    * - comparator PMOS
      - M13 on the axis, M14 and M15, M7 and M8, the cross-coupled pair M20 and M21, and
-       M22 as two 8 um halves, one on each side
+       M22 as two 8 um halves, one on each side, which LVS merges
    * - comparator NMOS
      - M16 and M17, M18 and M19, M5 and M6
    * - trim capacitors
@@ -482,7 +482,7 @@ the rows. A net without a mirror partner (clk, clkb, cut, the magnitude bits, vd
 has a column on each side, so that every wire beside dip has its twin beside din. Devices
 stand on the lower edge of their row's ring, except the latch tail M13, which hangs from
 the upper edge to keep the clkb drop short. Where a device has two or four fingers, the
-drain on the critical node (dip, din, d and db) is the inner stripe, as the schematic's
+drain on the critical node (dip, din, outp, outn, d and db) is the inner stripe, as the schematic's
 junction areas assume.
 
 The input quad is one ten-finger device with a dummy at each end. Its fingers are placed
