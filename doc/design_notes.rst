@@ -482,8 +482,8 @@ the rows. A net without a mirror partner (clk, clkb, cut, the magnitude bits, vd
 has a column on each side, so that every wire beside dip has its twin beside din. Devices
 stand on the lower edge of their row's ring, except the latch tail M13, which hangs from
 the upper edge to keep the clkb drop short. Where a device has two or four fingers, the
-drain on the critical node (dip, din, outp, outn, d and db) is the inner stripe, as the schematic's
-junction areas assume.
+drain on the critical node (dip, din, outp, outn, d and db) is the inner stripe, as the
+schematic's junction areas assume.
 
 The input quad is one ten-finger device with a dummy at each end. Its fingers are placed
 X A B C D D C B A X, where A is M1 (inp), B is M4 (refn), C is M3 (refp) and D is M2
