@@ -42,10 +42,14 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
+# both configurations run even when the first fails, so that one CI run reports both
 signoff: build
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run signoff/slice.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # the whole quantizer trimmed by its logic without mismatch, slices 1, 8 and 15 bisected
 # in normal mode against the trim bench's three slices, at typical
