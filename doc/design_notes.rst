@@ -528,3 +528,297 @@ Slow after extraction (open)
    the rows' length and the channels between them, so the next step is a more compact
    floorplan with the latch beside the comparator, which waits for the comparator's final
    sizes.
+
+Crossed corners
+---------------
+
+The locked corners pair the slow models with 1.08 V, -40 C and the wcs passives, and the fast
+models with 1.32 V, 85 C and the bcs passives. The specification's ranges of supply,
+temperature and process also allow the crossings below, which ``signoff/crossed.toml`` adds to
+the project configuration. Each block's shortest bench was run once at each crossing with
+``signoff sim signoff/crossed.toml BENCH --corner NAME -j 1``. These runs are not part of CI.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors and HBT
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ff_cold_low
+     - ff
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+   * - ss_cold_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+
+Rows with ``at temp`` (noise, gain, delay, hold and outer threshold) run at -40 and 85 C at
+every corner, so at a crossing their bench runs at both ends, one of which is the corner's own
+temperature. The table gives the temperature of the worse figure. The ladder and conversion
+benches run at the corner's own temperature. The trim bench trims at 27 C and 1.2 V on the
+corner's models and passives, holds the found codes at the four ends of supply and temperature,
+and takes the untrimmed offset, range and cover at the corner's own supply and temperature. Its
+threshold error, drift and gate boost therefore depend on the models and passives alone, and
+ss_hot and ss_cold_high give the same figures, as do ff_cold_low and ff_hot_low. For the same
+reason the noise and delay decks of ff_hot_low are exactly those of ff_cold_low, which were not
+run a second time, and ss_hot at -40 C is the locked ss_cold corner.
+
+The trim bench ran two samples (``--samples 2``), and each trim figure is the worse of
+samples 1 and 2. The offset sigma rows need 20 samples and are left out of the table.
+
+.. list-table:: Figures from ``signoff sim signoff/crossed.toml BENCH --corner NAME -j 1``
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - ss_hot
+     - ss_cold_high
+     - ff_cold_low
+     - ff_hot_low
+     - ff_hot_wcs
+     - ss_cold_bcs
+   * - ladder_span (ladder)
+     - at most 0.5 mV
+     - 0.4318
+     - 0.3959
+     - 0.4975
+     - 0.4687
+     - 0.4318
+     - 0.4975
+   * - noise (noise)
+     - at most 1.5 mV rms
+     - 1.179 at 85 C
+     - 0.962 at 85 C
+     - 1.346 at 85 C
+     - 1.346 at 85 C (ff_cold_low run)
+     - 1.048 at 85 C
+     - 1.189 at 85 C
+   * - gain_centre (noise)
+     - at least 3 V/V
+     - 3.322 at -40 C
+     - 6.217 at -40 C
+     - 3.938 at -40 C
+     - 3.938 at -40 C (ff_cold_low run)
+     - 70.065 at -40 C
+     - 3.069 at -40 C
+   * - gain_outer (noise)
+     - at least 2.5 V/V
+     - 2.775 at -40 C
+     - 5.987 at -40 C
+     - 3.233 at -40 C
+     - 3.233 at -40 C (ff_cold_low run)
+     - 50.936 at -40 C
+     - 2.546 at -40 C
+   * - delay (delay)
+     - at most 0.85 ns
+     - 0.803 at 85 C
+     - 0.649 at 85 C
+     - 0.572 at 85 C
+     - 0.572 at 85 C (ff_cold_low run)
+     - 0.524 at 85 C
+     - 0.789 at 85 C
+   * - delay_hold (delay)
+     - 0 cycles
+     - 0 at -40 and 85 C
+     - 0 at -40 and 85 C
+     - 0 at -40 and 85 C
+     - 0 at -40 and 85 C (ff_cold_low run)
+     - 0 at -40 and 85 C
+     - 0 at -40 and 85 C
+   * - threshold_outer (delay)
+     - at most 2 mV
+     - 0.375 at -40 and 85 C
+     - 0.375 at -40 and 85 C
+     - 0.375 at -40 and 85 C
+     - 0.375 at -40 and 85 C (ff_cold_low run)
+     - 0.375 at -40 and 85 C
+     - 0.375 at -40 C
+   * - conversion (conversion)
+     - 0 codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - input_settling (conversion)
+     - at most 1 mV
+     - 1.759, missed
+     - 0.490
+     - 0.612
+     - 0.735
+     - 0.601
+     - 1.572, missed
+   * - power (conversion)
+     - at most 6.5 mW (tt)
+     - 4.56
+     - 6.83
+     - 5.18
+     - 5.36
+     - 8.09
+     - 4.61
+   * - threshold_error (trim)
+     - at most 4 mV
+     - 2.31
+     - 2.31
+     - 1.38
+     - 1.38
+     - 1.69
+     - 1.56
+   * - drift (trim)
+     - at most 7 mV
+     - 2.97
+     - 2.97
+     - 5.16
+     - 5.16
+     - 5.47
+     - 2.66
+   * - trim_range (trim)
+     - at least 20 mV
+     - 27.50
+     - 18.50, missed
+     - 33.75
+     - 39.50
+     - 37.75
+     - 21.25
+   * - trim_cover (trim)
+     - at least 0 mV
+     - 16.38
+     - 12.25
+     - 21.88
+     - 23.12
+     - 26.88
+     - 12.75
+   * - gate_boost (trim)
+     - at most 1.65 V
+     - 1.600
+     - 1.600
+     - 1.601
+     - 1.601
+     - 1.602
+     - 1.599
+
+Trim range at ss and 1.32 V (missed)
+   At ss_cold_high the full code moved the threshold by 18.5 mV in sample 1 and 19.5 mV in
+   sample 2, against the 20 mV limit (trim bench, ss_cold_high). The bench prints only the
+   smaller reach. Its probes in each sample's ``trim_measure.log`` put that reach at slice 8
+   toward positive codes in both samples, about 19 mV, against 22 to 23 mV toward negative
+   codes and 24.6 to 27.4 mV at slices 1 and 15. At 1.08 V and -40 C on the same models,
+   slice 8 of the same samples reached 20.8 to 21.8 mV both ways with the wcs passives
+   (trim bench, ss_cold, which printed 20.5 mV for sample 2) and 21.8 to 22.8 mV with the
+   bcs passives (trim bench, ss_cold_bcs). Without mismatch, the delay bench moves slice 8
+   by +23.4 and -22.9 mV at codes +15 and -15 at 1.32 V (delay bench, ss_cold_high, -40 C)
+   and by +23.4 and -23.9 mV at 1.08 V (delay bench, ss_hot, -40 C), so the loss toward
+   positive codes at 1.32 V appears in the trim bench's samples only. The centre slice has
+   the smallest step, and the locked ss_cold corner takes the range at 1.08 V alone, where
+   these two samples leave 0.5 mV of margin. Whether the sign decode or the capacitors that
+   it selects lose reach at 1.32 V was not found from these runs.
+
+Input settling at ss and 1.08 V (missed)
+   The worst input error at a rising edge was 1.759 mV at ss_hot and 1.572 mV at
+   ss_cold_bcs, against the 1 mV budget (conversion bench at each). At every crossing the
+   worst error follows the same four-code step (level 15 to 11), lies on the side of the
+   previous level and is alike at slices 1, 8 and 15 within 20 uV, so it is the settling of
+   the muxes and the line rather than the kick of one slice. Both misses are on the slow
+   models at 1.08 V, where the boosted gate sits at 1.24 to 1.32 V, against 1.51 to 1.61 V at
+   1.32 V. The same models and supply gave 1.27 mV with the wcs passives at -40 C (ss_cold,
+   in the mux note on input settling above, not run again here). At 85 C the boosted NMOS
+   switch most likely conducts less, because at this gate drive the lower mobility outweighs
+   the lower threshold. The boost divider is two cap_cmim, so its ratio does not follow the
+   cap corner, and the 0.3 mV that the bcs passives add at -40 C was not traced. The row is
+   judged at tt and ss_cold alone, so CI sees neither crossing. The switch's on-resistance
+   was not measured at these crossings.
+
+Gain at ss with the bcs passives
+   At ss_cold_bcs and -40 C the first-stage gain is 3.069 V/V at slice 8 and 2.546 V/V at
+   the outer slices (noise bench), against 3.322 and 2.775 V/V with the wcs passives at the
+   same models, supply and temperature (the ss_hot run at -40 C). The latch takes over 4 ps
+   earlier (195 against 199 ps after the clock at slice 8), which fits the lighter wire
+   estimates on dip and din at bcs leaving the feedback pair less time to build up. Both
+   rows are met with about 2 % margin, and the locked corners never pair the slow models
+   with the bcs passives.
+
+Ladder span at -40 C with the bcs resistors
+   The ladder bench depends only on the resistor corner and the temperature. With the bcs
+   resistors at -40 C (ff_cold_low and ss_cold_bcs) it reads 0.4975 mV, 2.5 uV under the
+   0.5 mV limit, against 0.469 mV with the bcs resistors at 85 C (ff_hot_low, the same
+   deck as at ff_hot) and 0.396 mV with the wcs resistors at -40 C (ss_cold_high).
+   This pairing is the ladder's worst case, and the locked corners do not reach it.
+
+Power at 1.32 V
+   The power row is judged at typical alone. The conversion bench read 6.83 mW at
+   ss_cold_high and 8.09 mW at ff_hot_wcs, and 4.56 to 5.36 mW at 1.08 V.
+
+The conversion bench took 23 and 24 minutes of CPU at ss_cold_high and ss_cold_bcs, about
+three times its time at the other crossings, and no run failed to finish.
+
+.. list-table:: CPU time of each run in minutes, from the user time of ``signoff sim``
+   :header-rows: 1
+
+   * - Bench
+     - ss_hot
+     - ss_cold_high
+     - ff_cold_low
+     - ff_hot_low
+     - ff_hot_wcs
+     - ss_cold_bcs
+   * - ladder
+     - 0.03
+     - 0.03
+     - 0.03
+     - 0.03
+     - 0.03
+     - 0.04
+   * - noise
+     - 3.1
+     - 3.2
+     - 2.9
+     - as ff_cold_low
+     - 3.0
+     - 3.8
+   * - delay
+     - 8.5
+     - 10.2
+     - 8.5
+     - as ff_cold_low
+     - 11.9
+     - 10.7
+   * - conversion
+     - 8.2
+     - 23.0
+     - 7.5
+     - 9.3
+     - 9.8
+     - 24.2
+   * - trim (two samples)
+     - 7.6
+     - 8.0
+     - 8.0
+     - 9.0
+     - 9.5
+     - 8.8
