@@ -8,7 +8,7 @@ COSIM := build/cosim/trim_search_cosim.so
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 SEQUENCES := tests/cases/staircase.spice tests/cases/conversion.spice
 
-.PHONY: all build netlists cosim conversion test unit signoff kickback conversion-ss-cold clean
+.PHONY: all build netlists cosim conversion test unit signoff kickback conversion-ss-cold crossed clean
 
 all: build conversion
 
@@ -59,6 +59,17 @@ kickback: build
 # the conversion bench at the slow corner, where the input settling row is judged
 conversion-ss-cold: build
 	signoff sim $(CONFIG) conversion --corner ss_cold
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+# that the locked corners leave out; hours of CPU, so outside CI
+CROSSINGS := ss_hot ss_cold_high ff_cold_low ff_hot_low ff_hot_wcs ss_cold_bcs
+crossed: build
+	@for corner in $(CROSSINGS); do \
+	    for bench in ladder noise delay conversion; do \
+	        signoff sim corners/crossed.toml $$bench --corner $$corner -j 1 --out build/crossed/$$corner/$$bench || exit 1; \
+	    done; \
+	    signoff sim corners/crossed.toml trim --corner $$corner --samples 2 -j 1 --out build/crossed/$$corner/trim || exit 1; \
+	done
 
 clean:
 	rm -rf build
