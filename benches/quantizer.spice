@@ -3,6 +3,8 @@
 .include ../spice/clock_tree.spice
 .include ../spice/vanflash.spice
 * vdd comes from the corner
+* klu solves the whole quantizer in less than half the time of the default sparse solver
+.option klu
 
 vsupply vdd 0 {vdd}
 

@@ -42,9 +42,8 @@ set search_deck [trim::write_deck [file join $folder trim_search.sp] "vanflash t
     [list {*}$lines {*}[trim::cosim_lines $library $held]]]
 set measure_deck [trim::write_deck [file join $folder trim_measure.sp] "vanflash trim bench, thresholds" \
     [list {*}$lines {*}[trim::fuse_lines $held]]]
-set gear_lines [lmap line $lines {expr {[string match ".option *" $line] ? "$line method=gear" : $line}}]
 set gear_deck [trim::write_deck [file join $folder trim_measure_gear.sp] "vanflash trim bench, thresholds" \
-    [list {*}$gear_lines {*}[trim::fuse_lines $held]]]
+    [list {*}[trim::gear_lines $lines] {*}[trim::fuse_lines $held]]]
 
 # a script evaluated for every held slice with k set
 proc each_slice {script} {
@@ -150,7 +149,7 @@ if {[catch {
             break
         }
         trim::stop
-        if {$deck eq $gear_deck || ![string match "*Timestep too small*" $message]} {
+        if {$deck eq $gear_deck || ![trim::time_step_failure $message]} {
             error $message
         }
         set integration "gear integration, after trapezoidal integration stopped on a time step too small"

@@ -84,7 +84,7 @@ proc trim::held_lines {header netlist held} {
     variable root
     set lines [list \
         ".include $header" \
-        ".option reltol=1e-3" \
+        ".option reltol=1e-3 klu" \
         ".include $netlist" \
         ".include [file join $root spice slice.spice]" \
         ".include [file join $root benches references.spice]" \
@@ -135,6 +135,27 @@ proc trim::write_deck {path title lines} {
     puts $handle [join [list $title {*}$lines .end] \n]
     close $handle
     return $path
+}
+
+# the same deck lines with gear integration, for a run that trapezoidal integration could not finish
+proc trim::gear_lines {lines} {
+    set options 0
+    set result {}
+    foreach line $lines {
+        if {[string match -nocase ".option *" $line]} {
+            append line " method=gear"
+            incr options
+        }
+        lappend result $line
+    }
+    if {$options == 0} {
+        error "the deck lines hold no .option line to take the integration method"
+    }
+    return $result
+}
+
+proc trim::time_step_failure {message} {
+    string match -nocase "*timestep too small*" $message
 }
 
 # static fuses driving the held slices' codes directly, for a deck without the logic. Any

@@ -128,4 +128,23 @@ test lines-3 {static fuses drive the slice codes of a deck without the logic} -b
     list [lindex $lines 0] [lindex $lines 2] [llength $lines]
 } -result {{vtrim_en trim_en 0 0} {vfuse_sign_8 sign_8 0 {fuse_sign_8 * vdd}} 7}
 
+test lines-4 {the held slices' deck solves with klu} -body {
+    lassign [trim::held_lines header.spice cells.spice {8}] lines
+    lsearch -all -inline -glob $lines ".option *"
+} -result {{.option reltol=1e-3 klu}}
+
+test gear-1 {gear integration is added to the option line alone} -body {
+    trim::gear_lines {{.include header.spice} {.option reltol=1e-3 klu} {vsupply vdd 0 {vdd}}}
+} -result {{.include header.spice} {.option reltol=1e-3 klu method=gear} {vsupply vdd 0 {vdd}}}
+
+test gear-2 {deck lines without an option line fail} -body {
+    trim::gear_lines {{.include header.spice} {vsupply vdd 0 {vdd}}}
+} -returnCodes error -match glob -result {*no .option line*}
+
+test gear-3 {only a time step too small calls for gear} -body {
+    list [trim::time_step_failure "spice: doAnalyses: TRAN:  Timestep too small; time = 1.35664e-08, timestep = 2.5e-22: trouble with node \"vrefp\""] \
+        [trim::time_step_failure "spice: ngspice ended before the batch was done; see the log"] \
+        [trim::time_step_failure ""]
+} -result {1 0 0}
+
 cleanupTests
