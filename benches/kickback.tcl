@@ -42,7 +42,7 @@ foreach k $all {
 }
 set lines [list \
     ".include $env(SIGNOFF_HEADER)" \
-    ".option reltol=1e-3" \
+    ".option reltol=1e-3 klu" \
     ".include $env(SIGNOFF_NETLIST)" \
     ".include [file join $root spice slice.spice]" \
     ".include [file join $root spice clock_tree.spice]" \
@@ -68,15 +68,21 @@ set saved {v(clk) v(trim_en)}
 foreach k $all {
     lappend saved v(d_$k) v(sign_$k) v(mag_${k}_0) v(mag_${k}_1) v(mag_${k}_2) v(mag_${k}_3)
 }
-set whole_search [trim::write_deck [file join $folder whole_search.sp] "vanflash whole quantizer, search" \
-    [list {*}$lines {*}[trim::cosim_lines $library $all]]]
-set whole_measure [trim::write_deck [file join $folder whole_measure.sp] "vanflash whole quantizer, thresholds" \
-    [list {*}$lines {*}[trim::fuse_lines $all]]]
 
 # the trim bench's circuit
 lassign [trim::held_lines $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $measured] held_lines held_saved held_sources
+
+# the three decks run with gear integration. With trapezoidal integration a slice left
+# near metastable at 85 C on the ss corner took a 130 ps step into its regeneration, and
+# the run then stopped on a time step too small.
+set whole_lines [trim::gear_lines $lines]
+set three_lines [trim::gear_lines $held_lines]
+set whole_search [trim::write_deck [file join $folder whole_search.sp] "vanflash whole quantizer, search" \
+    [list {*}$whole_lines {*}[trim::cosim_lines $library $all]]]
+set whole_measure [trim::write_deck [file join $folder whole_measure.sp] "vanflash whole quantizer, thresholds" \
+    [list {*}$whole_lines {*}[trim::fuse_lines $all]]]
 set held_measure [trim::write_deck [file join $folder held_measure.sp] "vanflash three slices, thresholds" \
-    [list {*}$held_lines {*}[trim::fuse_lines $measured]]]
+    [list {*}$three_lines {*}[trim::fuse_lines $measured]]]
 
 if {[catch {
     trim::start $whole_search [file join $folder whole_search.log] [list {*}$saved v(trim_done)]
@@ -154,6 +160,7 @@ lassign [measure::worst $outer_errors] worst_outer
 puts "note: no mismatch; the whole quantizer is trimmed by its logic at $corner_vdd V and $corner_temp C, then its fused codes are set on the three slices"
 puts "note: thresholds are bisected after a decision of 0; on the three slices also after a 1, and their mean, free of memory, is the centre"
 puts "note: the whole quantizer's centre takes the memory of the three slices at the same code"
+puts "note: every deck runs with gear integration"
 foreach k $measured {
     set memory [expr {[dict get $held_after_one $k] - [dict get $held $k]}]
     puts [format "found_code_%d = %d" $k [dict get $found $k]]
