@@ -6,8 +6,6 @@ vanflash delay: clock pin to code at 10 mV overdrive beyond each slice's own thr
 * the code 0 bisection needs the tighter tolerance (reltol 1e-3 moved thresholds by 0.8 mV);
 * the full codes and the 10 mV decisions run at 1e-3, which costs less than half as much
 .option reltol=1e-4
-* klu solves these circuits in less than half the time of the default sparse solver
-.option klu
 vsupply vdd 0 {vdd}
 * the run's temperature, for the control loop
 btemperature temperature 0 v=temper
