@@ -284,12 +284,47 @@ Static gate drive above vdd
    staircase and conversion sequences start two cycles after the clock.
 
 Input settling at ss_cold (open)
-   The conversion bench reads 1.27 mV at ss_cold and 0.49 mV at tt (``signoff sim ...
-   conversion --corner ss_cold`` and ``--corner tt``), against the 1 mV budget. Three
-   designs were tried and recorded above: the passive switch (7.8 mV), the boosted gate at
-   0.13 um (1.9 mV) and at 0.35 um (1.27 mV). The line holds 1.12 to 1.26 pF (development
-   capacitance deck at 10 MHz, ss_cold), over the 1 pF budget, of which 0.66 pF are the
-   comparators' inputs, so the figure can only come down with a smaller comparator input.
+   With the earlier comparator the conversion bench read 1.27 mV at ss_cold and 0.49 mV at
+   tt against the 1 mV budget, after three recorded designs: the passive switch (7.8 mV),
+   the boosted gate at 0.13 um (1.9 mV) and at 0.35 um (1.27 mV). The present comparator's
+   inputs are heavier, and the bench now reads 1.68 mV at ss_cold (``signoff sim ...
+   conversion --corner ss_cold``), at a four-code step from code 15 to code 11.
+
+   A fourth attempt started from the cause. A development deck of the whole quantizer at
+   ss_cold, with four-code steps from the centre and back (codes 8, 12, 8, 4, 8, 12, 8),
+   read at most 1.38 mV at the comparator inputs and 0.88 mV on the input lines ahead of
+   the muxes, so the lines carry about two thirds of the error. The error always lies
+   toward the previous level. It fits about 0.13 mV for each code of the step and 0.18 mV
+   for each code that the previous level lay from the centre, which also places the
+   conversion bench's worst cycle. The second term is the
+   decision-dependent kick: when code 12 was decided, the fifteen comparators drew the
+   lines 24 mV apart, and a quarter of that was still there when the next step began. The
+   tail near the rising edge decays with about 190 ps, against 120 ps for the source's
+   100 ohm with the line's 1.2 pF, because the comparator inputs keep drawing charge
+   through the reset half cycle.
+
+   The mux's own share was then varied in the same deck:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mux variant
+        - Worst input error (mV)
+      * - present, 4 um nmos and pmos switches, lift capacitor 24 fF, boost 1.30 V
+        - 1.38
+      * - 8 um switches, their wells added to the lines
+        - 1.88
+      * - 3 um switches
+        - 1.81
+      * - lift capacitor 30 fF, boost 1.335 V
+        - 1.11
+
+   The width is near its best, since a wider switch adds line capacitance faster than it
+   takes resistance away. A higher boost helps, but a lift ratio that gives 1.335 V at
+   1.08 V gives about 1.63 V at 1.32 V, within 20 mV of the 1.65 V gate stress limit
+   before mismatch, so it was not kept. The row can only be met with a smaller or less
+   decision-dependent kick from the comparator inputs, or a gate drive above vdd that does
+   not scale with the supply.
 
 Tap pairs kicked unlike the signal pairs
    The signal gates sit behind the mux and the tap gates sat on the ladder's 0.15 pF, so a
@@ -429,6 +464,57 @@ Whole-quantizer trim run cost
    minutes of CPU at tt, of which 9.2 were the search, 23.2 at ss_cold and 13.9 at ff_hot
    (``signoff sim ... kickback``).
 
+Kickback bench stopped at ss_cold
+   In the whole CI run the kickback bench stopped at ss_cold on a time step too small at
+   13.57 ns, with the trouble named at vrefp, and mode_shift, mode_error and
+   outer_threshold had no value there. ``signoff sim ... kickback --corner ss_cold``
+   stopped the same way after 38.9 minutes of CPU, in the three-slice deck at 85 C, and a
+   replay of that deck's commands repeated it in 30 s. At the last accepted time point
+   slice 15, probed at 280 mV within a fraction of a millivolt of its threshold, had hung
+   with outp and outn near 0.43 V while ngspice grew its step to 133 ps. That step carried
+   the latch into its regeneration (outn from 0.44 to 0.60 V in one step), and after it no
+   smaller step converged with trapezoidal integration. vrefp is the first node of the
+   deck that no source fixes, and ngspice names the first node that fails its test, so the
+   name does not locate the cause. The replay stopped at the same point with KLU and with
+   25 fF of pin wiring on vrefp and vrefn, and ran through with gear integration.
+
+   All three decks of the kickback bench now run with gear integration, so that the whole
+   quantizer and the three slices are bisected alike. At ss_cold the bench reads 1.25 mV
+   for mode_shift, 1.69 mV for mode_error and 0.63 mV for outer_threshold, in 23.3 minutes
+   of CPU (``signoff sim ... kickback --corner ss_cold``). The first two miss their 1 mV
+   limit, as before (see the trim-mode mux's note on the whole quantizer against three
+   slices).
+
+@KICK_TT@
+Sparse solver
+   ngspice 45 solves with Sparse 1.3 unless a deck asks for KLU. On 8 ns of the whole
+   quantizer at ss_cold (development deck from the conversion sequence) KLU took 36 s of
+   CPU against 82 s, with the same 953 iterations and 198 accepted time points. Each bench
+   was then run before and after at tt, with these results:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, run
+        - Default solver (min)
+        - KLU (min)
+        - Figures
+      * - staircase, ``signoff sim ... --corner tt``
+        - 9.65
+        - 8.52
+        - equal
+      * - trim, sample 1 at tt, the bench's command by hand
+        - 4.85
+        - 4.59
+        - equal
+      * - delay, ``signoff sim ... --corner tt``, three runs
+        - 6.51
+        - 7.75
+        - equal but for one full-code shift, 1 mV apart at its 2 mV resolution
+
+   The staircase, conversion, trim and kickback decks now ask for KLU, and the delay bench
+   keeps the default solver. The noise bench keeps it too, because KLU breaks ``.noise``.
+   The saving over a whole run was much smaller than on the 8 ns deck.
 
 Layout
 ------
