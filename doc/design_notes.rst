@@ -344,7 +344,9 @@ Whole quantizer against three slices (open)
    Trimmed by its logic without mismatch, the whole quantizer's slices 1, 8 and 15 sit 0.56,
    0.25 and 0.56 mV from the trim bench's three-slice circuit at the same codes at tt, 0.56,
    0.13 and 1.13 mV at ss_cold, and 4.38, 0.25 and 4.00 mV at ff_hot (kickback bench), so
-   the 1 mV limit is missed at ss_cold and ff_hot. The whole quantizer's normal-mode centre
+   the 1 mV limit is missed at ss_cold and ff_hot. With gear integration (see the kickback
+   bench's note) they read 0.44, 0.25 and 0 mV at tt and 1.00, 0 and 1.25 mV at ss_cold,
+   and ff_hot was not run again. The whole quantizer's normal-mode centre
    lies 0.78, 1.75 and 5.25 mV from the ideal at tt, ss_cold and ff_hot. At ff_hot the outer
    slices are pulled toward the centre. With the input lines driven stiffly instead of
    through 100 ohm, slices 1 and 15 of the whole quantizer came within 1.9 mV of the ideal
@@ -449,6 +451,9 @@ Trim bench cost
    (3.7 a run), against the 1.5 minutes a run that 60 runs a CI allow. Of a run at tt, about 1.4 minutes are the search
    deck, which simulates 47 cycles with the logic, and 2.0 the thresholds deck, about 120
    cycles at five conditions, where each probe needs close to two cycles with its preset.
+   On the present comparator a run took 4.6 minutes at tt and 4.4 at ff_hot (sample 1, the
+   bench's command by hand with KLU, on a shared machine), so 60 runs hold about two thirds
+   of a CI run's CPU time.
 
 Time step too small at ss_cold
    One sample of 20 at ss_cold stopped on a time step too small at the node vrefp with
@@ -485,7 +490,11 @@ Kickback bench stopped at ss_cold
    limit, as before (see the trim-mode mux's note on the whole quantizer against three
    slices).
 
-@KICK_TT@
+   At tt the bench read 0.44, 0.47 and 0.13 mV with trapezoidal integration and the default
+   solver in 20.4 minutes of CPU, and 0.44, 0.44 and 0.13 mV with gear integration and KLU
+   in 25.1 minutes (``signoff sim ... kickback --corner tt``), so gear moves no figure by
+   more than one 0.25 mV bisection step and costs about a quarter more there.
+
 Sparse solver
    ngspice 45 solves with Sparse 1.3 unless a deck asks for KLU. On 8 ns of the whole
    quantizer at ss_cold (development deck from the conversion sequence) KLU took 36 s of

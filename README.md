@@ -91,24 +91,28 @@ each, and the Makefile checks the order of the generated port list.
 
 ## CI cost
 
-The first whole CI run after the clock tree was sized for its loads took 15.0 minutes on 8
-cores and 90 core-minutes in all (user and system time of `.ci/run`). The CPU time of each
-bench was sampled from its ngspice processes every 5 s, so each run may be short by up to
-5 s.
+The CPU time of each bench was measured on 20 December 2026 with `time` around `signoff sim
+signoff/vanflash.toml BENCH --corner C -j 1`, or around the trim bench's own command for
+one mismatch sample. Up to seven simulations shared the machine's eight cores during these
+runs, so the times are likely higher than on an idle machine. A figure marked "not run" was
+not measured in this round.
 
-| Bench | Runs | Core-minutes, plan | Core-minutes, CI run |
+| Bench | Runs at tt, ss_cold, ff_hot | CPU minutes a run at tt, ss_cold, ff_hot | Core-minutes a CI run |
 |---|---|---|---|
-| delay | 7 | 4 | 26.1 |
-| noise | 7 | 5 | 3.2 |
-| trim | 22 | 80 | 40.2 |
-| staircase | 3 | 16 | 14.0 |
-| conversion | 1 | 5 | 4.0 |
-| ladder | 3 | | below 0.1 |
-| build and unit tests | | | about 2.5 |
-| model, logic and flow, layout checks and faults | | 30 | not built yet |
-| total | | about 140 | 90 |
+| delay | 3, 2, 2 | 2.2, not run, not run | about 15 at the tt rate |
+| noise | 3, 2, 2 | not run | 3.2 in the first CI run |
+| trim | 20, 20, 20 | 4.6, not run, 4.4 (sample 1 each) | about 270 |
+| staircase | 1, 1, 1 | 8.5, 8.6, 9.0 | 26.1 |
+| conversion | 1, 1, 0 | not run, 9.3, none | about 19 |
+| ladder | 1, 1, 1 | below 0.1 in the first CI run | below 0.3 |
+| kickback | 1, 1, 1 | 25.1, 23.3, not run | about 72 |
+| total | | | about 405 |
 
-The delay bench costs six times its plan, because it bisects every slice's threshold at
-each code and rate before it measures, at reltol 1e-4. The trim bench runs 22 times and not
-60, because the sampled rows draw their mismatch samples at tt only, and the other two
-process corners run once each without mismatch.
+Where a corner was not run, its total takes the rate of the corners that were.
+
+A whole CI run holds about 405 core-minutes of schematic benches at these rates,
+against the 120 core-minutes that the macro's schematic run may take once the drawn slice
+is added. The trim bench is two thirds of it. KLU took 5 to 12 % off the trim and
+staircase benches and nothing off the delay bench, whose circuit is smaller. The kickback
+bench now runs with gear integration, which costs more than trapezoidal integration at tt
+but finishes at ss_cold, where trapezoidal integration stopped after 39 minutes.
