@@ -1,5 +1,4 @@
 vanflash delay: clock pin to code at 10 mV overdrive beyond each slice's own threshold, slices 1, 8 and 15
-.include ../spice/slice.spice
 .include ../spice/clock_tree.spice
 * vdd comes from the corner
 .param period=2n code_sign=0 code_mag=0

@@ -44,7 +44,6 @@ set lines [list \
     ".include $env(SIGNOFF_HEADER)" \
     ".option reltol=1e-3 klu" \
     ".include $env(SIGNOFF_NETLIST)" \
-    ".include [file join $root spice slice.spice]" \
     ".include [file join $root spice clock_tree.spice]" \
     ".include [file join $root spice vanflash.spice]" \
     ".include [file join $root benches references.spice]" \

@@ -4,6 +4,11 @@ vanflash noise: input-referred estimate from .noise, with the first-stage gain a
 
 vsupply vdd 0 {vdd}
 .include references.spice
+* the slice's parts as schematics, since dip and din are held by sources below; in a
+* schematic run the slice's own netlist defines them first and these repeat it
+.include ../build/netlist/comparator.spice
+.include ../build/netlist/trim_array.spice
+.include ../build/netlist/sr_latch.spice
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 vnormal normal 0 0
 vcode code 0 0

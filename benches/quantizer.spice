@@ -1,5 +1,4 @@
 * the whole quantizer with the bench's sources and loads, shared by the staircase and conversion benches
-.include ../spice/slice.spice
 .include ../spice/clock_tree.spice
 .include ../spice/vanflash.spice
 * vdd comes from the corner

@@ -33,7 +33,7 @@ lassign [trim::held_lines $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $held] line
 set integration "trapezoidal integration"
 set fingerprint {}
 foreach k $held {
-    lappend fingerprint [list xslice_$k.xcomparator.xm1 sg13_lv_nmos] [list xmux_$k.xm34 sg13_lv_pmos]
+    lappend fingerprint [list xmux_$k.xm2 sg13_lv_nmos] [list xmux_$k.xm34 sg13_lv_pmos]
 }
 
 # the search deck holds the logic, the measuring deck the fuses alone, with every analog

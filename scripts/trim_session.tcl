@@ -86,7 +86,6 @@ proc trim::held_lines {header netlist held} {
         ".include $header" \
         ".option reltol=1e-3 klu" \
         ".include $netlist" \
-        ".include [file join $root spice slice.spice]" \
         ".include [file join $root benches references.spice]" \
         ".param trim_start=0" \
         "vsupply vdd 0 {vdd}" \
