@@ -62,8 +62,8 @@ vmag mag 0 {code_mag * vdd}
 .subckt measured inp_source inn_source tapp tapn clk clkb sign mag trim_en d db vdd
 rinp inp_source vinp 100
 rinn inn_source vinn 100
-xwire_vinp vinp 0 cparasitic C=25f
-xwire_vinn vinn 0 cparasitic C=25f
+xwire_vinp vinp 0 cparasitic C=46f
+xwire_vinn vinn 0 cparasitic C=46f
 xwell_vinp vinp 0 cparasitic C=5f
 xwell_vinn vinn 0 cparasitic C=5f
 xwell_tapp tapp 0 cparasitic C=12f

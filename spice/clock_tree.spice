@@ -3,13 +3,13 @@
 + clk14 clk15 clkb1 clkb2 clkb3 clkb4 clkb5 clkb6 clkb7 clkb8 clkb9 clkb10 clkb11 clkb12 clkb13
 + clkb14 clkb15 vdd vss
 
-* spine, 250 um
-xwire_spine clk vss cparasitic C=25f
+* spine, 410 um along the column of slices
+xwire_spine clk vss cparasitic C=41f
 
-* branch 1, slices 1 to 4, 60 um of branch wire and a 10 um stub to each slice
+* branch 1, slices 1 to 4, 110 um of branch wire and a 10 um stub to each slice
 xbranch1 clk branch1_true branch1_inv vdd vss clock_branch
-xwire_branch1_true branch1_true vss cparasitic C=6f
-xwire_branch1_inv branch1_inv vss cparasitic C=6f
+xwire_branch1_true branch1_true vss cparasitic C=11f
+xwire_branch1_inv branch1_inv vss cparasitic C=11f
 xclk1 branch1_inv clk1 vdd vss clock_buffer
 xclkb1 branch1_true clkb1 vdd vss clock_buffer
 xwire_clk1 clk1 vss cparasitic C=1f
@@ -27,10 +27,10 @@ xclkb4 branch1_true clkb4 vdd vss clock_buffer
 xwire_clk4 clk4 vss cparasitic C=1f
 xwire_clkb4 clkb4 vss cparasitic C=1f
 
-* branch 2, slices 5 to 8, 60 um of branch wire and a 10 um stub to each slice
+* branch 2, slices 5 to 8, 110 um of branch wire and a 10 um stub to each slice
 xbranch2 clk branch2_true branch2_inv vdd vss clock_branch
-xwire_branch2_true branch2_true vss cparasitic C=6f
-xwire_branch2_inv branch2_inv vss cparasitic C=6f
+xwire_branch2_true branch2_true vss cparasitic C=11f
+xwire_branch2_inv branch2_inv vss cparasitic C=11f
 xclk5 branch2_inv clk5 vdd vss clock_buffer
 xclkb5 branch2_true clkb5 vdd vss clock_buffer
 xwire_clk5 clk5 vss cparasitic C=1f
@@ -48,10 +48,10 @@ xclkb8 branch2_true clkb8 vdd vss clock_buffer
 xwire_clk8 clk8 vss cparasitic C=1f
 xwire_clkb8 clkb8 vss cparasitic C=1f
 
-* branch 3, slices 9 to 12, 60 um of branch wire and a 10 um stub to each slice
+* branch 3, slices 9 to 12, 110 um of branch wire and a 10 um stub to each slice
 xbranch3 clk branch3_true branch3_inv vdd vss clock_branch
-xwire_branch3_true branch3_true vss cparasitic C=6f
-xwire_branch3_inv branch3_inv vss cparasitic C=6f
+xwire_branch3_true branch3_true vss cparasitic C=11f
+xwire_branch3_inv branch3_inv vss cparasitic C=11f
 xclk9 branch3_inv clk9 vdd vss clock_buffer
 xclkb9 branch3_true clkb9 vdd vss clock_buffer
 xwire_clk9 clk9 vss cparasitic C=1f
@@ -69,10 +69,10 @@ xclkb12 branch3_true clkb12 vdd vss clock_buffer
 xwire_clk12 clk12 vss cparasitic C=1f
 xwire_clkb12 clkb12 vss cparasitic C=1f
 
-* branch 4, slices 13 to 15, 45 um of branch wire and a 10 um stub to each slice
+* branch 4, slices 13 to 15, 83 um of branch wire and a 10 um stub to each slice
 xbranch4 clk branch4_true branch4_inv vdd vss clock_branch_short
-xwire_branch4_true branch4_true vss cparasitic C=4.5f
-xwire_branch4_inv branch4_inv vss cparasitic C=4.5f
+xwire_branch4_true branch4_true vss cparasitic C=8.3f
+xwire_branch4_inv branch4_inv vss cparasitic C=8.3f
 xclk13 branch4_inv clk13 vdd vss clock_buffer
 xclkb13 branch4_true clkb13 vdd vss clock_buffer
 xwire_clk13 clk13 vss cparasitic C=1f

@@ -44,26 +44,27 @@ xslice14 inp14 inn14 refp14 refn14 clk14 clkb14 sign14 mag14_0 mag14_1 mag14_2 m
 xmux15 vinp vinn t15 t1 trim_en clk15 inp15 inn15 refp15 refn15 vdd vss trim_mux
 xslice15 inp15 inn15 refp15 refn15 clk15 clkb15 sign15 mag15_0 mag15_1 mag15_2 mag15_3 trim_en d15 db15 vdd vss slice
 
-* estimated wiring for a column of fifteen slices at 15 um pitch beside the ladder, 0.1 fF/um
-xwire_vinp vinp vss cparasitic C=25f
-xwire_vinn vinn vss cparasitic C=25f
-xwire_trim_en trim_en vss cparasitic C=25f
+* estimated wiring for a column of fifteen slices at the drawn slice's 27.5 um pitch beside
+* the ladder, 0.1 fF/um
+xwire_vinp vinp vss cparasitic C=46f
+xwire_vinn vinn vss cparasitic C=46f
+xwire_trim_en trim_en vss cparasitic C=46f
 * tap t_j reaches slice j beside it and crosses the column to slice 16-j
-xwire_t1 t1 vss cparasitic C=23f
-xwire_t2 t2 vss cparasitic C=20f
-xwire_t3 t3 vss cparasitic C=17f
-xwire_t4 t4 vss cparasitic C=14f
-xwire_t5 t5 vss cparasitic C=11f
-xwire_t6 t6 vss cparasitic C=8f
-xwire_t7 t7 vss cparasitic C=5f
-xwire_t8 t8 vss cparasitic C=2f
-xwire_t9 t9 vss cparasitic C=5f
-xwire_t10 t10 vss cparasitic C=8f
-xwire_t11 t11 vss cparasitic C=11f
-xwire_t12 t12 vss cparasitic C=14f
-xwire_t13 t13 vss cparasitic C=17f
-xwire_t14 t14 vss cparasitic C=20f
-xwire_t15 t15 vss cparasitic C=23f
+xwire_t1 t1 vss cparasitic C=42f
+xwire_t2 t2 vss cparasitic C=37f
+xwire_t3 t3 vss cparasitic C=31f
+xwire_t4 t4 vss cparasitic C=26f
+xwire_t5 t5 vss cparasitic C=20f
+xwire_t6 t6 vss cparasitic C=15f
+xwire_t7 t7 vss cparasitic C=9f
+xwire_t8 t8 vss cparasitic C=4f
+xwire_t9 t9 vss cparasitic C=9f
+xwire_t10 t10 vss cparasitic C=15f
+xwire_t11 t11 vss cparasitic C=20f
+xwire_t12 t12 vss cparasitic C=26f
+xwire_t13 t13 vss cparasitic C=31f
+xwire_t14 t14 vss cparasitic C=37f
+xwire_t15 t15 vss cparasitic C=42f
 * mux wells to substrate: a 4 um pmos well of 5 fF on each line in every mux, and on each tap
 * the trim, tap and off pmos of two muxes in wells of 12 fF each
 xwell_vinp vinp vss cparasitic C=75f

@@ -23,9 +23,10 @@ slice's code by majority vote. The macro uses sg13_lv devices only, at 1.08 to 1
  trim_search (SystemVerilog): d[15:1] in trim mode -> trial codes; fuse codes otherwise
 ```
 
-A slice is the comparator, its trim array and its latch (`spice/slice.spice`); the macro is
-`spice/vanflash.spice`. The leaf cells are xschem schematics in `xschem/`, and the trim search is
-`rtl/trim_search.sv`.
+A slice is the comparator, its trim array and its latch (`xschem/slice.sch`). It is drawn in
+Magic by `layout/slice.tcl`, and every macro bench but the noise bench simulates its extracted
+netlist in all fifteen places. The macro is `spice/vanflash.spice`. The leaf cells are xschem
+schematics in `xschem/`, and the trim search is `rtl/trim_search.sv`.
 
 ## Results
 
@@ -64,12 +65,13 @@ planted faults stand in `signoff/pending`, and the causes found so far are in
 
 On a machine with the tools below:
 
-    make          # netlists every schematic, builds the cosimulation library, converts at typical
-    make test     # the unit tests of the measurements, then signoff run on signoff/vanflash.toml
+    make          # netlists every schematic, draws the slice, builds the cosimulation library, converts at typical
+    make test     # the unit tests, then signoff run on signoff/slice.toml and signoff/vanflash.toml
 
-`make kickback` bisects slices 1, 8 and 15 of the whole quantizer after trim (design review
-R3), and `make conversion-ss-cold` runs the conversion bench at ss_cold (R4). Neither is part of
-CI.
+`make kickback` runs the whole-quantizer trim bench at tt (design review R3),
+`make conversion-ss-cold` the conversion bench at ss_cold (R4), `make layout-plot` redraws the
+slice's picture, and `make crossed` runs each block's shortest bench at the crossed corners of
+`corners/crossed.toml`. None of these is part of CI.
 
 ## Tools
 
@@ -77,6 +79,8 @@ CI.
 |---|---|
 | signoff | the project's sign-off command: it runs the benches at every corner and judges each figure against the specification's limits |
 | xschem | netlisting the leaf cells |
+| Magic 8.3 with the kit's PCells | drawing the slice (`layout/slice.tcl`); signoff extracts it |
+| KLayout's Python module | the rppd marker that Magic leaves out of the GDS (`layout/extblock.py`), and the slice's picture |
 | ngspice 45 with the IHP SG13G2 models | every simulation |
 | Verilator (through `ngspice vlnggen`) | the trim search inside ngspice's d_cosim |
 | Tcl 8.6 with tcltest | benches, measurements and their tests |
