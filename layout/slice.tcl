@@ -76,18 +76,18 @@ set devices {
     t_m40   {pmos 0.15 0.13 1  {hn vdd}              sign}
     t_m41   {nmos 0.6  0.13 1  {hn mhn}              trim_en}
     t_m42   {nmos 0.6  0.13 1  {mhn vss}             sign}
-    t_m43   {nmos 0.34 0.14 1  {cp0 cp0}             dip}
-    t_m44   {nmos 0.34 0.14 2  {cp1 cp1 cp1}         dip}
-    t_m45   {nmos 0.34 0.14 4  {cp2 cp2 cp2 cp2 cp2} dip}
-    t_m46   {nmos 0.34 0.14 8  {cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3} dip}
-    t_m47   {nmos 0.34 0.165 1 {hp hp}               dip}
-    t_m48   {nmos 0.34 0.13 1  {hp hp}               din}
-    t_m49   {nmos 0.34 0.14 1  {cn0 cn0}             din}
-    t_m50   {nmos 0.34 0.14 2  {cn1 cn1 cn1}         din}
-    t_m51   {nmos 0.34 0.14 4  {cn2 cn2 cn2 cn2 cn2} din}
-    t_m52   {nmos 0.34 0.14 8  {cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3} din}
-    t_m53   {nmos 0.34 0.165 1 {hn hn}               din}
-    t_m54   {nmos 0.34 0.13 1  {hn hn}               dip}
+    t_m43   {nmos 0.72 0.14 1  {cp0 cp0}             dip}
+    t_m44   {nmos 0.72 0.14 2  {cp1 cp1 cp1}         dip}
+    t_m45   {nmos 0.72 0.14 4  {cp2 cp2 cp2 cp2 cp2} dip}
+    t_m46   {nmos 0.72 0.14 8  {cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3} dip}
+    t_m47   {nmos 0.72 0.165 1 {hp hp}               dip}
+    t_m48   {nmos 0.72 0.13 1  {hp hp}               din}
+    t_m49   {nmos 0.72 0.14 1  {cn0 cn0}             din}
+    t_m50   {nmos 0.72 0.14 2  {cn1 cn1 cn1}         din}
+    t_m51   {nmos 0.72 0.14 4  {cn2 cn2 cn2 cn2 cn2} din}
+    t_m52   {nmos 0.72 0.14 8  {cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3} din}
+    t_m53   {nmos 0.72 0.165 1 {hn hn}               din}
+    t_m54   {nmos 0.72 0.13 1  {hn hn}               dip}
 
     l_m1    {pmos 1.2  0.13 1  {xs vdd}              outp}
     l_m2    {nmos 0.75 0.13 1  {xs vss}              outp}

@@ -278,73 +278,73 @@ C {lab_pin.sym} 220 1680 0 0 {name=l168 lab=vss}
 T {as m6} 340 1670 0 0 0.2 0.2 {}
 T {nand to hn} 100 1330 0 0 0.25 0.25 {}
 T {switched mos capacitors} 1100 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -600 0 0 {name=M43 l=0.14u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -600 0 0 {name=M43 l=0.14u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -630 0 0 {name=l169 lab=cp0}
 C {lab_pin.sym} 1120 -570 0 0 {name=l170 lab=cp0}
 C {lab_pin.sym} 1080 -600 0 0 {name=l171 lab=dip}
 C {lab_pin.sym} 1120 -600 0 0 {name=l172 lab=vss}
-T {unit, about 2 mV at slice 8, on while its control is low} 1240 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -490 0 0 {name=M44 l=0.14u w=0.34u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {unit, about 2 mV at slice 8 with the drawn wiring on dip, on while its control is low} 1240 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -490 0 0 {name=M44 l=0.14u w=0.72u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -520 0 0 {name=l173 lab=cp1}
 C {lab_pin.sym} 1120 -460 0 0 {name=l174 lab=cp1}
 C {lab_pin.sym} 1080 -490 0 0 {name=l175 lab=dip}
 C {lab_pin.sym} 1120 -490 0 0 {name=l176 lab=vss}
 T {two units} 1240 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -380 0 0 {name=M45 l=0.14u w=0.34u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -380 0 0 {name=M45 l=0.14u w=0.72u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -410 0 0 {name=l177 lab=cp2}
 C {lab_pin.sym} 1120 -350 0 0 {name=l178 lab=cp2}
 C {lab_pin.sym} 1080 -380 0 0 {name=l179 lab=dip}
 C {lab_pin.sym} 1120 -380 0 0 {name=l180 lab=vss}
 T {four units} 1240 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -270 0 0 {name=M46 l=0.14u w=0.34u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -270 0 0 {name=M46 l=0.14u w=0.72u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -300 0 0 {name=l181 lab=cp3}
 C {lab_pin.sym} 1120 -240 0 0 {name=l182 lab=cp3}
 C {lab_pin.sym} 1080 -270 0 0 {name=l183 lab=dip}
 C {lab_pin.sym} 1120 -270 0 0 {name=l184 lab=vss}
 T {eight units} 1240 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -160 0 0 {name=M47 l=0.165u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -160 0 0 {name=M47 l=0.165u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -190 0 0 {name=l185 lab=hp}
 C {lab_pin.sym} 1120 -130 0 0 {name=l186 lab=hp}
 C {lab_pin.sym} 1080 -160 0 0 {name=l187 lab=dip}
 C {lab_pin.sym} 1120 -160 0 0 {name=l188 lab=vss}
 T {half unit net of m48 on din} 1240 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -50 0 0 {name=M48 l=0.13u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -50 0 0 {name=M48 l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -80 0 0 {name=l189 lab=hp}
 C {lab_pin.sym} 1120 -20 0 0 {name=l190 lab=hp}
 C {lab_pin.sym} 1080 -50 0 0 {name=l191 lab=din}
 C {lab_pin.sym} 1120 -50 0 0 {name=l192 lab=vss}
 T {minimum device, takes half a unit off m47} 1240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 60 0 0 {name=M49 l=0.14u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 60 0 0 {name=M49 l=0.14u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 0 {name=l193 lab=cn0}
 C {lab_pin.sym} 1120 90 0 0 {name=l194 lab=cn0}
 C {lab_pin.sym} 1080 60 0 0 {name=l195 lab=din}
 C {lab_pin.sym} 1120 60 0 0 {name=l196 lab=vss}
 T {as m43} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 170 0 0 {name=M50 l=0.14u w=0.34u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 170 0 0 {name=M50 l=0.14u w=0.72u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 140 0 0 {name=l197 lab=cn1}
 C {lab_pin.sym} 1120 200 0 0 {name=l198 lab=cn1}
 C {lab_pin.sym} 1080 170 0 0 {name=l199 lab=din}
 C {lab_pin.sym} 1120 170 0 0 {name=l200 lab=vss}
 T {as m44} 1240 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 280 0 0 {name=M51 l=0.14u w=0.34u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 280 0 0 {name=M51 l=0.14u w=0.72u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 250 0 0 {name=l201 lab=cn2}
 C {lab_pin.sym} 1120 310 0 0 {name=l202 lab=cn2}
 C {lab_pin.sym} 1080 280 0 0 {name=l203 lab=din}
 C {lab_pin.sym} 1120 280 0 0 {name=l204 lab=vss}
 T {as m45} 1240 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 390 0 0 {name=M52 l=0.14u w=0.34u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 390 0 0 {name=M52 l=0.14u w=0.72u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 360 0 0 {name=l205 lab=cn3}
 C {lab_pin.sym} 1120 420 0 0 {name=l206 lab=cn3}
 C {lab_pin.sym} 1080 390 0 0 {name=l207 lab=din}
 C {lab_pin.sym} 1120 390 0 0 {name=l208 lab=vss}
 T {as m46} 1240 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M53 l=0.165u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M53 l=0.165u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 470 0 0 {name=l209 lab=hn}
 C {lab_pin.sym} 1120 530 0 0 {name=l210 lab=hn}
 C {lab_pin.sym} 1080 500 0 0 {name=l211 lab=din}
 C {lab_pin.sym} 1120 500 0 0 {name=l212 lab=vss}
 T {as m47} 1240 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 610 0 0 {name=M54 l=0.13u w=0.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 610 0 0 {name=M54 l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 580 0 0 {name=l213 lab=hn}
 C {lab_pin.sym} 1120 640 0 0 {name=l214 lab=hn}
 C {lab_pin.sym} 1080 610 0 0 {name=l215 lab=dip}
