@@ -134,13 +134,13 @@ set hanging {c_m13}
 # horizontal tracks of each channel, nearest the row first; nets in one entry share a
 # track and must not overlap
 set tracks {
-    latch_p.gate {{outp outn} {xs xr} d db {outp_low outn_low}}
+    latch_p.gate {{outp outn} {xs xr} d {outp_low outn_low} db}
     latch_p.sd   {{xs xr} {d db} {outp_low outn_low} cut vdd}
-    latch_n.gate {{outp outn} d db {outp_low outn_low}}
-    latch_n.sd   {{xs xr} d db {outp_low outn_low} cut cut_mid vss}
-    comp_p.gate  {cut din dip cut clk outn outp clk clkb}
+    latch_n.gate {{outp outn} d {outp_low outn_low} db}
+    latch_n.sd   {d {outp_low outn_low} {xs xr} db cut cut_mid vss}
+    comp_p.gate  {cut din dip cut clk outn clkb outp clk}
     comp_p.sd    {{dip din} {outp outn} tl fs vdd}
-    comp_n.gate  {{dip din} clk outn outp}
+    comp_n.gate  {{dip din} clk outn clk outp}
     comp_n.sd    {{dip din} {xp xn} {outp outn} vss}
     quad.gate    {inp refn refp inn vss clkb}
     quad.sd      {vss xp xn vss nd}
@@ -159,8 +159,8 @@ set tracks {
 # wire near dip has its twin near din. The comparator's own nets run next to the axis,
 # to keep their tracks short, and the rest beside them; all run over the rows
 set columns {
-    inner_left  {dip outp xp xs d clk clkb inp refn outp_low cut}
-    inner_right {din outn xn xr db clk clkb inn refp outn_low cut}
+    inner_left  {dip xp outp inp xs clk d clkb refn outp_low cut}
+    inner_right {din xn outn inn xr clk db clkb refp outn_low cut}
     outer_left  {cp0 cp1 cp2 cp3 hp signb mag0 mag1 mag2 mag3 trim_en vdd vss}
     outer_right {cn0 cn1 cn2 cn3 hn sign mag0 mag1 mag2 mag3 trim_en vdd vss}
 }
