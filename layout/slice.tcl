@@ -132,7 +132,8 @@ foreach {name spec} $devices {
 set hanging {c_m13}
 
 # horizontal tracks of each channel, nearest the row first; nets in one entry share a
-# track and must not overlap
+# track and must not overlap. Nets that swing against each other (outp and outn, d and
+# db) are kept off neighbouring tracks, because their coupling counts about twice
 set tracks {
     latch_p.gate {{outp outn} {xs xr} d {outp_low outn_low} db}
     latch_p.sd   {{xs xr} {d db} {outp_low outn_low} cut vdd}
@@ -157,7 +158,9 @@ set tracks {
 # vertical columns joining the channels; each left column has its mirror image on the
 # right, and a net without a mirror partner has a column on both sides, so that every
 # wire near dip has its twin near din. The comparator's own nets run next to the axis,
-# to keep their tracks short, and the rest beside them; all run over the rows
+# to keep their tracks short, and the rest beside them; all run over the rows. A column
+# that is empty at that height, or a quiet one, separates dip from outp, outp from xs,
+# xs from d and clk from clkb
 set columns {
     inner_left  {dip xp outp inp xs clk d clkb refn outp_low cut}
     inner_right {din xn outn inn xr clk db clkb refp outn_low cut}
