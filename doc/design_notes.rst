@@ -159,6 +159,19 @@ The full codes are the slowest
    allowed brought the worst case to 0.797 ns (see the comparator's note on speed at
    1.08 V).
 
+Reach lost to the drawn wiring
+   The drawn slice adds about 20 fF of wiring to dip and din, which dilutes the trim
+   capacitors. With the 0.34 um unit, code 15 moved slice 8 by 14.0 mV at ss_cold and
+   -40 C on the extracted slice (``signoff sim signoff/slice.toml slice_delay --corner
+   ss_cold``), under the 20 mV of the trim range row. Every trim capacitor is now 0.72 um
+   wide, with its length, its binary weight and the half unit unchanged. The reach was
+   nearly proportional to the width, 28.8 mV at the same corner with the earlier drawing
+   at 0.72 um (development copy of the slice delay bench that holds the code, described
+   in the Layout section, where the reach of the present drawing is given). On the
+   schematic at ss_cold the wider array left the gain at 4.5 to 7.8 V/V at slice 8 and
+   4.0 to 5.1 V/V at the outer slices, and the noise at 0.72 to 1.04 mV rms
+   (``signoff sim signoff/vanflash.toml noise --corner ss_cold``).
+
 SR latch
 --------
 
@@ -479,7 +492,11 @@ and sources and drains down into a channel below it, on Metal3, to horizontal
 Metal4 tracks. Vertical Metal5 columns join the channels. The comparator's nets run in
 columns next to the axis and the trim and supply nets in columns beside them, all over
 the rows. A net without a mirror partner (clk, clkb, cut, the magnitude bits, vdd, vss)
-has a column on each side, so that every wire beside dip has its twin beside din. Devices
+has a column on each side, so that every wire beside dip has its twin beside din. Nets
+that swing against each other (outp and outn, d and db, outp and xs, clk and clkb) are
+not placed on neighbouring tracks or columns, because their coupling counts about twice.
+Between outn and outp lies a clk or clkb track, and a column that carries nothing at that
+height or a quiet net separates the columns of dip, outp, xs, d, clk and clkb. Devices
 stand on the lower edge of their row's ring, except the latch tail M13, which hangs from
 the upper edge to keep the clkb drop short. Where a device has two or four fingers, the
 drain on the critical node (dip, din, outp, outn, d and db) is the inner stripe, as the
@@ -510,38 +527,69 @@ body and the GatPoly heads that touch it, grown by 0.18 um). ``make layout-plot`
    * - LVS against ``xschem/slice.sch``
      - match, 97 devices and 16 ports
    * - Size
-     - 27.5 um by 101.5 um, 2791 um2
+     - 27.5 um by 102.4 um, 2817 um2
    * - Check times
-     - drc 11 to 16 s alone (21 to 31 s beside two simulations), lvs 2 to 5 s, pex 2 to 3 s
+     - drc 16 to 18 s alone (104 s beside two simulations), lvs 2 to 3 s, pex 2 to 3 s
    * - Extracted wiring capacitance
-     - 532 fF, of which dip and din 24.2 and 24.1 fF, outp and outn 20.4 and 20.7 fF,
-       clk and clkb 18.7 and 19.4 fF, d and db 16.1 and 14.8 fF, xp and xn 11.5 and 11.4 fF
-   * - Centre threshold at code 0, tt
-     - +1.25 mV at -40 and 85 C, where the schematic gives -0.25 and +0.25 mV (bisection
-       to 1 mV, ``signoff sim signoff/slice.toml slice_delay --corner tt``, with and
-       without ``--schematic``)
+     - 525 fF, of which dip and din 22.6 and 22.5 fF, outp and outn 19.5 and 19.5 fF,
+       clk and clkb 17.2 and 16.6 fF, d and db 12.6 and 14.0 fF, xp and xn 12.1 and 12.0 fF
+   * - Centre threshold at code 0
+     - +0.75 mV at tt, +0.25 and -0.25 mV at ss_cold (-40 and 85 C), +0.75 mV at ff_hot
+       (bisection to 1 mV)
 
-.. list-table:: Slice delay row on the extracted slice, limit 0.65 ns (``signoff run signoff/slice.toml``)
+The delay row is read at codes 0 and 15. The slice delay bench gives the code-0 figures
+below, but at code 15 it reads 2 ns at every corner on the extracted slice, because it
+bisects the code-15 threshold wrongly (see the note on the first decision after a code
+change). The code-15 figures come from a development copy of the bench whose trim
+sources hold code 15 from the start and which runs that code alone, on the same
+extracted netlist.
+
+.. list-table:: Slice delay on the extracted slice, limit 0.65 ns, worst of slices 1, 8 and 15
+   :header-rows: 1
+
+   * - Corner
+     - Code 0, -40 C
+     - Code 0, 85 C
+     - Code 15, -40 C
+     - Code 15, 85 C
+   * - tt
+     - 0.477 ns
+     - 0.615 ns
+     - 0.507 ns
+     - 0.641 ns
+   * - ss_cold
+     - 0.781 ns
+     - 0.855 ns
+     - 0.813 ns
+     - 0.956 ns
+   * - ff_hot
+     - 0.384 ns
+     - 0.547 ns
+     - 0.395 ns
+     - 0.559 ns
+
+The trim reach is the move of each slice's threshold from code 0 to code 15, from the
+same runs. At ff_hot and 85 C a code step at the outer slices is then about 3.5 mV.
+
+.. list-table:: Trim reach at code 15 on the extracted slice, slices 1, 8 and 15
    :header-rows: 1
 
    * - Corner
      - -40 C
      - 85 C
    * - tt
-     - 0.512 ns
-     - 0.688 ns
+     - 40.0, 34.3 and 42.0 mV
+     - 48.5, 43.5 and 49.5 mV
    * - ss_cold
-     - 0.808 ns
-     - 0.922 ns
+     - 37.1, 29.7 and 37.5 mV
+     - 42.0, 38.5 and 46.0 mV
    * - ff_hot
-     - 0.411 ns
-     - 0.664 ns
+     - 45.5, 41.5 and 47.0 mV
+     - 53.5, 50.0 and 55.0 mV
 
 The slice is 27.5 um wide, so a column of fifteen slices along that side is about 410 um
 long, where the floorplan for the wire estimates assumed about 15 um of pitch and 250 um
-of line. Every femtofarad that the drawing adds on dip and din also dilutes the trim
-capacitors. Code 15 moved the centre threshold by 17.5 mV at -40 C and 20.5 mV at 85 C on
-the extracted slice at tt, against 30.0 and 36.3 mV on the schematic (same runs).
+of line.
 
 Cuts lost off Magic's grid
    The first drawing extracted 143 nets where the schematic has 47, with no contact
@@ -659,12 +707,67 @@ Slow after extraction (open)
    signoff/slice.toml``), while code 0 takes 0.54 ns. There the extracted slice at code 15
    rises in 0.664 ns and falls in 0.506 ns at slice 15, where the schematic takes 0.406 and
    0.400 ns (``signoff sim signoff/slice.toml slice_delay --corner ff_hot``, with and
-   without ``--schematic``). The cause of that difference is not found yet.
-   Of the 24.2 fF left on dip, 5.8 fF are the trim capacitors' gates and their track (the
-   same drawing extracted with those gates on vss), and about 11 fF couple inside the
-   devices that hold dip: the gate of M18 to its outp drains (4.1 fF), the drain of M20 to
-   its fs sources (3.8 fF) and the drain of M5 to its xp sources (2.8 fF). These stripes are
-   as the generator draws them, so the schematic's 4.5 fF on dip cannot be reached by
-   routing alone. Gathering the trim capacitors into the comparator NMOS row took 1.8 fF
-   off dip and made the slice 36.7 um wide, and four fingers of 3 um for M20 and M21 added
-   1 fF on dip, so neither was kept.
+   without ``--schematic``). Those code-15 figures were read at a threshold that the bench
+   had placed too low (see the next note), so the rising case had less than its 10 mV of
+   overdrive and the falling case more, which probably accounts for the difference.
+   Of the 24.2 fF then on dip, 5.8 fF were the trim capacitors' gates and their track (the
+   same drawing extracted with those gates on vss). The coupling of dip to outp, 4.1 fF,
+   was taken for M18's gate against its drains, but 2.2 fF of it went once the dip and
+   outp columns no longer lay side by side. The drain of M20 couples 3.8 fF to its fs
+   sources and the drain of M5 2.8 fF to its xp sources, inside the devices as the
+   generator draws them. Gathering the trim capacitors into the comparator NMOS row took
+   1.8 fF off dip and made the slice 36.7 um wide, and four fingers of 3 um for M20 and
+   M21 added 1 fF on dip, so neither was kept.
+
+   With the trim capacitors at 0.72 um, removing the wiring of one pair of nets from the
+   extracted netlist took 138 ps off the worst code-15 case at tt and 85 C for dip and
+   din, 117 ps for outp and outn, 49 ps for d and db and 20 ps for clk and clkb. The later
+   attempts therefore moved nets that swing against each other apart. Each was run on the
+   development copy of the bench that holds code 15 (worst of slices 1, 8 and 15):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Drawing
+        - dip wiring
+        - tt, 85 C
+        - ss_cold, 85 C
+      * - trim capacitors at 0.72 um
+        - 24.2 fF
+        - 0.683 ns
+        - 1.082 ns
+      * - outp and outn apart (a clk or clkb track between them, xp between the dip and outp
+          columns), clk and clkb columns apart, a cut track between dip and din
+        - 23.5 fF
+        - 0.650 ns
+        - 0.982 ns
+      * - d and db tracks apart and away from xs, the extra cut track removed
+        - 22.6 fF
+        - 0.641 ns
+        - 0.956 ns
+      * - M18 and M19 at 4 um (not kept)
+        - 22.4 fF
+        - 0.588 ns
+        - 0.901 ns
+
+   A tail of 12 um instead of 8 um took 4 ps off at ss_cold and 85 C (development copy
+   of the extracted netlist, junction areas unchanged), so it was not drawn. M18 and M19 at 4 um hand over to the
+   latch before the first stage has gained enough: the gain fell to 2.4 and 3.0 V/V at
+   slice 8 and 2.0 and 2.4 V/V at the outer slices at ss_cold (-40 and 85 C), below the
+   3 and 2.5 V/V of the gain rows, and the centre noise rose to 0.86 mV rms
+   (``signoff sim signoff/vanflash.toml noise --corner ss_cold``, schematic). The delay row
+   is still missed at tt and 85 C and at ss_cold, where the wiring on dip and on outp
+   remains about 18 fF over the schematic's estimates.
+
+First decision after a code change
+   The slice delay bench changes the trim code in the same reset half as its first probe,
+   half a cycle before the clock edge that decides it. On the extracted slice that first
+   decision at code 15 came out high with the input at 22 mV, although
+   with the code held from the start the threshold lies 29 to 55 mV above code 0. Every
+   later probe then came out low, and the bisection ended at 21.75 mV for all three
+   slices at every corner (``signoff run signoff/slice.toml``). The decisions 10 mV either
+   side of that level are wrong, so the bench reports 2 ns at code 15. The 0.34 um array
+   also ended at 21.75 mV at tt and 85 C, so its 20.5 mV reach there may be this limit
+   too. The schematic decides that first probe correctly. Whether dip and din are not yet
+   restored after the capacitors switch, or the trim decode is still settling, was not
+   traced.
