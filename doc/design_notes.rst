@@ -768,6 +768,8 @@ First decision after a code change
    slices at every corner (``signoff run signoff/slice.toml``). The decisions 10 mV either
    side of that level are wrong, so the bench reports 2 ns at code 15. The 0.34 um array
    also ended at 21.75 mV at tt and 85 C, so its 20.5 mV reach there may be this limit
-   too. The schematic decides that first probe correctly. Whether dip and din are not yet
-   restored after the capacitors switch, or the trim decode is still settling, was not
-   traced.
+   too. The schematic decides that first probe correctly. A development copy of the bench
+   that waits one cycle after the code change found the same code-15 thresholds as the
+   held code at tt and 85 C, and read 0.640 ns as its worst case there. Whether dip and
+   din are not yet restored after the capacitors switch, or the trim decode is still
+   settling, was not traced.
