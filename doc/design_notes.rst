@@ -751,13 +751,14 @@ Slow after extraction (open)
         - 0.901 ns
 
    A tail of 12 um instead of 8 um took 4 ps off at ss_cold and 85 C (development copy
-   of the extracted netlist, junction areas unchanged), so it was not drawn. M18 and M19 at 4 um hand over to the
-   latch before the first stage has gained enough: the gain fell to 2.4 and 3.0 V/V at
-   slice 8 and 2.0 and 2.4 V/V at the outer slices at ss_cold (-40 and 85 C), below the
-   3 and 2.5 V/V of the gain rows, and the centre noise rose to 0.86 mV rms
-   (``signoff sim signoff/vanflash.toml noise --corner ss_cold``, schematic). The delay row
-   is still missed at tt and 85 C and at ss_cold, where the wiring on dip and on outp
-   remains about 18 fF over the schematic's estimates.
+   of the extracted netlist, junction areas unchanged), so it was not drawn. M18 and M19
+   at 4 um hand over to the latch before the first stage has gained enough: the gain fell
+   to 2.4 and 3.0 V/V at slice 8 and 2.0 and 2.4 V/V at the outer slices at ss_cold (-40
+   and 85 C), below the 3 and 2.5 V/V of the gain rows, and the centre noise rose to
+   0.86 mV rms (``signoff sim signoff/vanflash.toml noise --corner ss_cold``, schematic).
+   On the figures of the delay table above, the row is met at tt and ff_hot and missed at
+   ss_cold, where the schematic without wire loads already takes 0.617 ns at 85 C and the
+   wiring on dip and on outp remains about 18 fF over the schematic's estimates.
 
 First decision after a code change
    The slice delay bench changes the trim code in the same reset half as its first probe,
