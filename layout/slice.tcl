@@ -76,18 +76,18 @@ set devices {
     t_m40   {pmos 0.15 0.13 1  {hn vdd}              sign}
     t_m41   {nmos 0.6  0.13 1  {hn mhn}              trim_en}
     t_m42   {nmos 0.6  0.13 1  {mhn vss}             sign}
-    t_m43   {nmos 0.34 0.14 1  {cp0 cp0}             dip}
-    t_m44   {nmos 0.34 0.14 2  {cp1 cp1 cp1}         dip}
-    t_m45   {nmos 0.34 0.14 4  {cp2 cp2 cp2 cp2 cp2} dip}
-    t_m46   {nmos 0.34 0.14 8  {cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3} dip}
-    t_m47   {nmos 0.34 0.165 1 {hp hp}               dip}
-    t_m48   {nmos 0.34 0.13 1  {hp hp}               din}
-    t_m49   {nmos 0.34 0.14 1  {cn0 cn0}             din}
-    t_m50   {nmos 0.34 0.14 2  {cn1 cn1 cn1}         din}
-    t_m51   {nmos 0.34 0.14 4  {cn2 cn2 cn2 cn2 cn2} din}
-    t_m52   {nmos 0.34 0.14 8  {cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3} din}
-    t_m53   {nmos 0.34 0.165 1 {hn hn}               din}
-    t_m54   {nmos 0.34 0.13 1  {hn hn}               dip}
+    t_m43   {nmos 0.72 0.14 1  {cp0 cp0}             dip}
+    t_m44   {nmos 0.72 0.14 2  {cp1 cp1 cp1}         dip}
+    t_m45   {nmos 0.72 0.14 4  {cp2 cp2 cp2 cp2 cp2} dip}
+    t_m46   {nmos 0.72 0.14 8  {cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3 cp3} dip}
+    t_m47   {nmos 0.72 0.165 1 {hp hp}               dip}
+    t_m48   {nmos 0.72 0.13 1  {hp hp}               din}
+    t_m49   {nmos 0.72 0.14 1  {cn0 cn0}             din}
+    t_m50   {nmos 0.72 0.14 2  {cn1 cn1 cn1}         din}
+    t_m51   {nmos 0.72 0.14 4  {cn2 cn2 cn2 cn2 cn2} din}
+    t_m52   {nmos 0.72 0.14 8  {cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3 cn3} din}
+    t_m53   {nmos 0.72 0.165 1 {hn hn}               din}
+    t_m54   {nmos 0.72 0.13 1  {hn hn}               dip}
 
     l_m1    {pmos 1.2  0.13 1  {xs vdd}              outp}
     l_m2    {nmos 0.75 0.13 1  {xs vss}              outp}
@@ -132,15 +132,16 @@ foreach {name spec} $devices {
 set hanging {c_m13}
 
 # horizontal tracks of each channel, nearest the row first; nets in one entry share a
-# track and must not overlap
+# track and must not overlap. Nets that swing against each other (outp and outn, d and
+# db) are kept off neighbouring tracks, because their coupling counts about twice
 set tracks {
-    latch_p.gate {{outp outn} {xs xr} d db {outp_low outn_low}}
+    latch_p.gate {{outp outn} {xs xr} d {outp_low outn_low} db}
     latch_p.sd   {{xs xr} {d db} {outp_low outn_low} cut vdd}
-    latch_n.gate {{outp outn} d db {outp_low outn_low}}
-    latch_n.sd   {{xs xr} d db {outp_low outn_low} cut cut_mid vss}
-    comp_p.gate  {cut din dip cut clk outn outp clk clkb}
+    latch_n.gate {{outp outn} d {outp_low outn_low} db}
+    latch_n.sd   {d {outp_low outn_low} {xs xr} db cut cut_mid vss}
+    comp_p.gate  {cut din dip cut clk outn clkb outp clk}
     comp_p.sd    {{dip din} {outp outn} tl fs vdd}
-    comp_n.gate  {{dip din} clk outn outp}
+    comp_n.gate  {{dip din} clk outn clk outp}
     comp_n.sd    {{dip din} {xp xn} {outp outn} vss}
     quad.gate    {inp refn refp inn vss clkb}
     quad.sd      {vss xp xn vss nd}
@@ -157,10 +158,12 @@ set tracks {
 # vertical columns joining the channels; each left column has its mirror image on the
 # right, and a net without a mirror partner has a column on both sides, so that every
 # wire near dip has its twin near din. The comparator's own nets run next to the axis,
-# to keep their tracks short, and the rest beside them; all run over the rows
+# to keep their tracks short, and the rest beside them; all run over the rows. A column
+# that is empty at that height, or a quiet one, separates dip from outp, outp from xs,
+# xs from d and clk from clkb
 set columns {
-    inner_left  {dip outp xp xs d clk clkb inp refn outp_low cut}
-    inner_right {din outn xn xr db clk clkb inn refp outn_low cut}
+    inner_left  {dip xp outp inp xs clk d clkb refn outp_low cut}
+    inner_right {din xn outn inn xr clk db clkb refp outn_low cut}
     outer_left  {cp0 cp1 cp2 cp3 hp signb mag0 mag1 mag2 mag3 trim_en vdd vss}
     outer_right {cn0 cn1 cn2 cn3 hn sign mag0 mag1 mag2 mag3 trim_en vdd vss}
 }
