@@ -19,6 +19,7 @@ xclock clk clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 clk9 clk10 clk11 clk12 clk13 
 * the other twelve slices load the tree through their clocked devices alone: switches and
 * resets at their integration-phase nodes, the latch tail, the kick dummies behind their
 * resistor and the mux's boost inverter. A whole comparator in each cost half of the bench's time.
+* Their clk and clkb wiring is the drawn slice's, from its extraction.
 .subckt clock_load clk clkb vdd
 xswitch_p drain_p clk xnode 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 xswitch_n drain_n clk xnode 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
@@ -30,8 +31,8 @@ xdummy_p dummy high dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdummy_n dummy low dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdummy_tp dummy high dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdummy_tn dummy low dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-xwire_clk clk 0 cparasitic C=2f
-xwire_clkb clkb 0 cparasitic C=2f
+xwire_clk clk 0 cparasitic C=17.2f
+xwire_clkb clkb 0 cparasitic C=16.6f
 xboost_p boost_in clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xboost_n boost_in clk 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 vdrain_p drain_p 0 0.6
@@ -147,6 +148,14 @@ foreach clock_period 2n 1.4286n
     let vmag = (code ne 0) * supply
     alter vsign dc = $&vsign
     alter vmag dc = $&vmag
+
+    * the first decision after the trim capacitors switch is not yet the new code's, so one
+    * cycle passes before the first probe
+    let pause_index = pause_index + 1
+    let pause = 1.025n + pause_index * period + offset
+    delete all
+    stop when time > $&pause
+    resume
 
     * bisection of the three slices together, to 0.5 mV at code zero for its threshold
     * error; the full codes start from a wider window since their step is known only roughly,

@@ -13,7 +13,9 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 vnormal normal 0 0
 vcode code 0 0
 
-* clocked copies: the slice's three cells with its estimated wiring, built here so that a
+* clocked copies: the slice's three cells with the drawn slice's extracted wiring per net
+* lumped to ground (d and db with 15 fF of DAC wiring besides; xp and xn are inside the
+* comparator and left out), built here so that a
 * test charge can reach dip and din; the charge steps at the start of integration
 vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p {period / 2 - 50p} {period})
 vclockb clockb_source 0 pulse({vdd} 0 1n 50p 50p {period / 2 - 50p} {period})
@@ -32,22 +34,22 @@ xmux vinp vinn tapp tapn normal clk inp inn refp refn vdd 0 trim_mux
 xcomparator inp inn refp refn clk clkb dip din outp outn vdd 0 comparator
 xtrim dip din code code code code code normal vdd 0 trim_array
 xlatch outp outn d db vdd 0 sr_latch
-xwire_dip dip 0 cparasitic C=4.5f
-xwire_din din 0 cparasitic C=4.5f
-xwire_outp outp 0 cparasitic C=1.8f
-xwire_outn outn 0 cparasitic C=1.8f
-xwire_inp inp 0 cparasitic C=1f
-xwire_inn inn 0 cparasitic C=1f
-xwire_refp refp 0 cparasitic C=1f
-xwire_refn refn 0 cparasitic C=1f
-xwire_clk clk 0 cparasitic C=2f
-xwire_clkb clkb 0 cparasitic C=2f
+xwire_dip dip 0 cparasitic C=22.6f
+xwire_din din 0 cparasitic C=22.5f
+xwire_outp outp 0 cparasitic C=19.5f
+xwire_outn outn 0 cparasitic C=19.5f
+xwire_inp inp 0 cparasitic C=6.9f
+xwire_inn inn 0 cparasitic C=7.9f
+xwire_refp refp 0 cparasitic C=7.4f
+xwire_refn refn 0 cparasitic C=7.8f
+xwire_clk clk 0 cparasitic C=17.2f
+xwire_clkb clkb 0 cparasitic C=16.6f
 xtest_p test_p dip cparasitic C=0.2f
 xtest_n test_n din cparasitic C=0.2f
 xload_d 0 d 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xload_db 0 db 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xwire_d d 0 cparasitic C=15f
-xwire_db db 0 cparasitic C=15f
+xwire_d d 0 cparasitic C=27.6f
+xwire_db db 0 cparasitic C=29f
 .ends clocked
 vinp1 inp1 0 0.56
 vinn1 inn1 0 0.84
@@ -85,8 +87,8 @@ xwell_vinn vinn 0 cparasitic C=5f
 xmux vinp vinn tapp tapn normal 0 inp inn refp refn vdd 0 trim_mux
 xcomparator inp inn refp refn 0 vdd dip din outp outn vdd 0 comparator
 xtrim dip din code code code code code normal vdd 0 trim_array
-xwire_dip dip 0 cparasitic C=4.5f
-xwire_din din 0 cparasitic C=4.5f
+xwire_dip dip 0 cparasitic C=22.6f
+xwire_din din 0 cparasitic C=22.5f
 .ends reset
 vhigh high 0 {vdd}
 vhold hold 0 0.85

@@ -86,6 +86,14 @@ while code_index lt 2
   alter vsign dc = $&vsign
   alter vmag dc = $&vmag
 
+  * the first decision after the trim capacitors switch is not yet the new code's, so one
+  * cycle passes before the first probe
+  let pause_index = pause_index + 1
+  let pause = 1.025n + pause_index * period + offset
+  delete all
+  stop when time > $&pause
+  resume
+
   let low = vector(3)
   let high = vector(3)
   let low_known = vector(3) * 0
