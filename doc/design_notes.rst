@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note records a design failure met while building the first cut, with its cause and
-the fix taken. Figures name the deck and corner that made them. Development decks are not
+Each note records a design failure met while building the macro, with its cause and the
+fix taken. Figures name the deck and corner that made them. Development decks are not
 kept in the repository, and their figures were not rerun after the fix unless a project
 bench is named.
 
@@ -130,6 +130,23 @@ Wire loads in the leaf cells (design review V7)
    and the clocks now sit on those nodes in the slice's SPICE level, with the same totals.
    The estimates on xp, xn, nd and tl (0.5 to 1 fF each) could not be reached from there and
    were dropped, since the extraction carries them once the slice is drawn.
+
+   With the slice drawn, its SPICE level and its estimates were removed, and every macro
+   bench but the noise bench simulates the extracted slice. The noise bench holds dip and
+   din by sources, so it takes the comparator, trim array and latch schematics and puts the
+   extracted wiring of each of the slice's nets on it, lumped to ground (22.6 fF on dip,
+   19.5 fF on outp, 17.2 fF on clk, against the 4.5, 1.8 and 2 fF estimated before). The
+   drawn slice is 27.5 um wide, not the 15 um that the floorplan assumed, so the estimates of
+   the input lines, the tap wires and the clock spine and branches in the macro's SPICE
+   level grew by 27.5/15 (46 fF on each input line, 41 fF on the spine).
+
+Drift at ff_hot (open)
+   The drift row read 9.844 mV at ff_hot in sample 3 (CI run of the schematic). Rerun by
+   hand, slice 8 of that sample held its fused code of -11 at every condition and its memory
+   was 0 mV, while its untrimmed threshold moved by +13.8 mV at 1.08 V and 85 C and by
+   -7.4 mV at 1.32 V and -40 C, from an offset of 28.6 mV. The drift is the slice's own
+   offset scaling with supply and temperature, and it is large because that sample's offset
+   lies far beyond the 5 mV budget. It comes down with the offset sigma (the note above).
 
 Trim array
 ----------

@@ -525,6 +525,22 @@ proc measure::takeover {times clock outp outn vdd from} {
     return [list $start [tcl::mathfunc::min {*}$found]]
 }
 
+# the first time after take-over that either latch output crosses half the supply; the
+# losing output of a heavily loaded latch can turn back below half without crossing it
+proc measure::decided {times outp outn vdd take} {
+    set half [expr {$vdd / 2.0}]
+    set found {}
+    foreach output [list $outp $outn] {
+        if {![catch {crossing $times $output $half either $take} at]} {
+            lappend found $at
+        }
+    }
+    if {[llength $found] == 0} {
+        error "measure: neither latch output crossed half the supply after take-over at $take"
+    }
+    return [tcl::mathfunc::min {*}$found]
+}
+
 # gain from two probes, each a pair of input and output, of unequal inputs
 proc measure::gain {input_a output_a input_b output_b} {
     if {$input_a == $input_b} {

@@ -82,9 +82,7 @@ foreach slice {1 8 15} {
             lappend levels $input [expr {[measure::value_at $times $wave($slice,din) $take] - [measure::value_at $times $wave($slice,dip) $take]}]
             if {$index == 1} {
                 set window [expr {$take - $begin}]
-                set half [expr {$vdd / 2.0}]
-                set decided [tcl::mathfunc::min [measure::crossing $times $wave($slice,outp) $half either $take] \
-                    [measure::crossing $times $wave($slice,outn) $half either $take]]
+                set decided [measure::decided $times $wave($slice,outp) $wave($slice,outn) $vdd $take]
                 set regeneration [expr {$decided - $take}]
             }
         }

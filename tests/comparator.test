@@ -125,6 +125,23 @@ test takeover-3 {outputs that never rise fail} -body {
     measure::takeover $times $clock $flat $flat 1.2 0.5e-9
 } -returnCodes error -match glob -result {*neither latch output*}
 
+test decided-1 {the decision is the first output past half the supply, outn first} -body {
+    lassign [wave 2e-9 {0 0 1.2e-9 0 1.4e-9 0.5 1.6e-9 0.3}] times outp
+    lassign [wave 2e-9 {0 0 1.2e-9 0 1.4e-9 0.5 1.6e-9 1.1}] - outn
+    close_to [measure::decided $times $outp $outn 1.2 1.3e-9] 1.43333e-9 1e-14
+} -result 1
+
+test decided-2 {the decision is the first output past half the supply, outp first} -body {
+    lassign [wave 2e-9 {0 0 1.2e-9 0 1.4e-9 0.5 1.6e-9 1.1}] times outp
+    lassign [wave 2e-9 {0 0 1.2e-9 0 1.4e-9 0.5 1.8e-9 1.1}] - outn
+    close_to [measure::decided $times $outp $outn 1.2 1.3e-9] 1.43333e-9 1e-14
+} -result 1
+
+test decided-3 {outputs that both stay below half the supply fail} -body {
+    lassign [wave 2e-9 {0 0 1.2e-9 0 1.4e-9 0.5 1.6e-9 0.3}] times outp
+    measure::decided $times $outp $outp 1.2 1.3e-9
+} -returnCodes error -match glob -result {*neither latch output crossed*}
+
 test gain-1 {a gain of three, with the probes in either order} -body {
     list [measure::gain 1e-3 3e-3 -1e-3 -3e-3] [measure::gain -1e-3 -3e-3 1e-3 3e-3]
 } -result {3.0 3.0}
