@@ -508,37 +508,39 @@ proc measure::read_thresholds {path slices} {
     return $result
 }
 
+# the earlier of two outputs' crossings of a level after a time, or an empty string when
+# neither crosses; the losing output of a heavily loaded latch can turn back without crossing
+proc measure::earlier_crossing {times outp outn level direction from} {
+    set found {}
+    foreach output [list $outp $outn] {
+        if {![catch {crossing $times $output $level $direction $from} at]} {
+            lappend found $at
+        }
+    }
+    if {[llength $found] == 0} {
+        return ""
+    }
+    return [tcl::mathfunc::min {*}$found]
+}
+
 # take-over of the latch from the first stage: from clk at half supply at the slice to the
 # first of outp and outn at a quarter of the supply; returns the two times
 proc measure::takeover {times clock outp outn vdd from} {
     set start [crossing $times $clock [expr {$vdd / 2.0}] rise $from]
-    set quarter [expr {$vdd / 4.0}]
-    set found {}
-    foreach output [list $outp $outn] {
-        if {![catch {crossing $times $output $quarter rise $start} at]} {
-            lappend found $at
-        }
-    }
-    if {[llength $found] == 0} {
+    set take [earlier_crossing $times $outp $outn [expr {$vdd / 4.0}] rise $start]
+    if {$take eq ""} {
         error "measure: neither latch output rose after the clock edge at $start"
     }
-    return [list $start [tcl::mathfunc::min {*}$found]]
+    return [list $start $take]
 }
 
-# the first time after take-over that either latch output crosses half the supply; the
-# losing output of a heavily loaded latch can turn back below half without crossing it
+# the first time after take-over that either latch output crosses half the supply
 proc measure::decided {times outp outn vdd take} {
-    set half [expr {$vdd / 2.0}]
-    set found {}
-    foreach output [list $outp $outn] {
-        if {![catch {crossing $times $output $half either $take} at]} {
-            lappend found $at
-        }
-    }
-    if {[llength $found] == 0} {
+    set decided [earlier_crossing $times $outp $outn [expr {$vdd / 2.0}] either $take]
+    if {$decided eq ""} {
         error "measure: neither latch output crossed half the supply after take-over at $take"
     }
-    return [tcl::mathfunc::min {*}$found]
+    return $decided
 }
 
 # gain from two probes, each a pair of input and output, of unequal inputs
