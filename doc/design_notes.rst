@@ -356,6 +356,11 @@ Input settling at ss_cold (open)
    decision-dependent kick from the comparator inputs, or a gate drive above vdd that does
    not scale with the supply.
 
+   With the drawn slice in all fifteen places and the line estimates grown to its 27.5 um
+   pitch (46 fF of wire on each input line), the bench reads 2.197 mV at ss_cold
+   (``signoff sim ... conversion --corner ss_cold``), and the conversion at ss_cold, which no
+   row judges, read 55 wrong codes because the slice decides late there (the delay row).
+
 Tap pairs kicked unlike the signal pairs
    The signal gates sit behind the mux and the tap gates sat on the ladder's 0.15 pF, so a
    kick that depends on the gate level (0.84 V against 0.56 V at slice 15) moved the two
@@ -388,6 +393,12 @@ Whole quantizer against three slices (open)
    a smaller decision-dependent kick in the comparator, or with inputs that are sampled at
    the clock edge, which changes the mux into a sampling switch and needs a review of the
    architecture.
+
+   With the drawn slice the kickback bench reads a shift of 1.0, 2.56 and 3.56 mV and a
+   normal-mode error of 1.63, 2.41 and 5.44 mV at tt, ss_cold and ff_hot, and outer
+   thresholds within 1.31, 2.28 and 1.88 mV of +-280 mV (``signoff sim ... kickback``, each
+   corner). The extracted slice's memory, the threshold after a 1 against after a 0, is
+   0.4 to 0.5 mV at tt and 1.5 to 2.6 mV at ss_cold in the same runs.
 
 The estimated well loads of the mux now sit in the level above (``spice/vanflash.spice``
 and the trim bench): 5 fF on each line and 12 fF on each tap for every mux.
@@ -871,6 +882,11 @@ Slow after extraction (open)
    On the figures of the delay table above, the row is met at tt and ff_hot and missed at
    ss_cold, where the schematic without wire loads already takes 0.617 ns at 85 C and the
    wiring on dip and on outp remains about 18 fF over the schematic's estimates.
+
+   In the macro, with the clock tree and the mux, the delay bench reads 0.634 and 0.772 ns
+   at tt (-40 and 85 C), against the 0.85 ns row, and 0.994 and 1.298 ns at ss_cold, where
+   the row is missed (``signoff sim ... delay``, each corner). The layout's next step is a
+   floorplan with the latch row beside the second stage, which shortens outp and outn.
 
 First decision after a code change
    The slice delay bench changes the trim code in the same reset half as its first probe,
