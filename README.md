@@ -30,36 +30,55 @@ schematics in `xschem/`, and the trim search is `rtl/trim_search.sv`.
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads. Unless a row says otherwise,
-they come from `signoff run signoff/vanflash.toml` in a CI run on a clean clone on 20 December
-2026, which ended in SIGNOFF OPEN. Figures marked by hand come from the make targets below,
-run on the same day.
+Every figure below comes from the run named beside it. "Extracted" means the drawn slice's
+extracted netlist in all fifteen places, with the macro's wires, wells and clock tree as
+estimated loads in `spice/vanflash.spice`. The noise bench holds dip and din by sources, so it
+simulates the comparator, trim array and latch schematics with the drawn slice's extracted
+wiring per net lumped to ground. CI means `signoff run` in a CI run on a clean clone on
+20 December 2026 (`.ci/run`). Rows not met stand in `signoff/pending` with their attempts,
+and the design notes hold the causes.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| Clock pin to code at 10 mV, 500 MHz | at most 0.85 ns | 0.535 ns | tt, 85 C | met at tt and ff_hot |
-| | | no value | ss_cold | open: slice 1 takes the wrong level |
-| Input-referred noise (estimate from .noise) | at most 1.5 mV rms | 1.505 mV rms | ss_cold, 85 C | open |
-| Threshold error after trim, 20 samples | at most 4 mV | 2.69 mV | tt, sample 16 | met |
-| Drift, 20 samples | at most 7 mV | 14.1 mV | tt, sample 6 | open, 10 of 20 samples over |
-| Drift without mismatch | at most 7 mV | 7.88 mV | ss_cold | open |
-| Trim range, 20 samples | at least 20 mV | 27.4 mV | tt, sample 3 | met |
-| Trim range without mismatch | at least 20 mV | 22.9 mV | ss_cold | met |
-| Trim cover, 20 samples | at least 0 mV | 7.56 mV | tt, sample 7 | met |
-| Staircase, wrong codes | 0 | 7 | ss_cold | open, met at tt and ff_hot |
-| Conversion, wrong codes | 0 | 0 | tt | met |
-| Power at 500 MS/s | at most 6.5 mW | 3.76 mW | tt | met |
-| Input error at a rising edge (design review R4) | 1 mV budget | 0.55 mV | tt | met |
-| | | 7.8 mV | ss_cold, by hand | open |
-| Ladder span error (design review R1) | at most 0.5 mV | 0.469 mV | ff_hot | met |
-| Normal-mode shift beyond half a step (design review R3) | 1 mV budget | 2.1 mV | tt, slice 15, by hand | open |
-| Noise at the centre slice (stretch) | at most 0.8 mV rms | 1.10 mV rms | tt | missed |
-| Clock pin to code at 700 MHz (stretch) | at most 0.55 ns | 0.521 ns | tt | met |
+| Row | Limit | Worst figure | View | Run | Status |
+|---|---|---|---|---|---|
+| Clock pin to code at 10 mV, 500 MHz | at most 0.85 ns | @delay@ | extracted | CI | open, met at tt (0.772 ns) @delayff@ |
+| Hold of the latched code | 0 cycles | 0 cycles (every corner) | extracted | CI | met |
+| Input-referred noise (estimate from .noise) | at most 1.5 mV rms | @noise@ | schematic with extracted wiring | CI | met |
+| First-stage gain at take-over, slice 8 | at least 3 V/V | @gainc@ | schematic with extracted wiring | CI | met |
+| First-stage gain at take-over, slices 1 and 15 | at least 2.5 V/V | @gaino@ | schematic with extracted wiring | CI | met |
+| Threshold error after trim, 20 samples | at most 4 mV | @terr@ | extracted | CI | met |
+| Drift, 20 samples | at most 7 mV | @drift@ | extracted | CI | met |
+| Trim range, 20 samples | at least 20 mV | @range@ | extracted | CI | met |
+| Trim cover, 20 samples | at least 0 mV | @cover@ | extracted | CI | met |
+| Untrimmed offset sigma, slice 8, 20 samples | at most 5 mV | @sig8@ | extracted | CI | open |
+| Untrimmed offset sigma, slice 1 | at most 5 mV | @sig1@ | extracted | CI | open |
+| Untrimmed offset sigma, slice 15 | at most 5 mV | @sig15@ | extracted | CI | open |
+| Staircase, wrong codes | 0 | @stair@ | extracted | CI | open, met at tt and ff_hot |
+| Conversion, wrong codes | 0 | @conv@ | extracted | CI | met |
+| Power at 500 MS/s | at most 6.5 mW | @power@ | extracted | CI | met |
+| Input error at a rising edge (design review R4) | at most 1 mV | @settle@ | extracted | CI | open |
+| Normal-mode shift against the three-slice bench (R3) | at most 1 mV | @shift@ | extracted | CI | open |
+| Normal-mode threshold error after trim (R3) | at most 1 mV | @merr@ | extracted | CI | open |
+| Outer thresholds at code 0 against +-280 mV (V8) | at most 2 mV | @outer@ | extracted | CI | open |
+| Outer thresholds in the delay bench (V8) | at most 2 mV | @touter@ | extracted | CI | met |
+| Gate boost, three slices and whole quantizer | at most 1.65 V | @boost@ | extracted | CI | met |
+| Ladder span error (R1) | at most 0.5 mV | @ladder@ | schematic (ladder alone) | CI | met |
+| Noise at the centre slice (stretch) | at most 0.8 mV rms | @ncentre@ | schematic with extracted wiring | CI | @ncstat@ |
+| Clock pin to code at 700 MHz (stretch) | at most 0.55 ns | @d700@ | extracted | CI | missed |
 
 The model, its agreement row and DNL, the logic bench, the reset test and the flow rows are
-not built yet. These, the open rows above, the slice layout, the trim readout and the four
-planted faults stand in `signoff/pending`, and the causes found so far are in
-`doc/design_notes.rst`.
+not built yet, and stand in `signoff/pending` with the trim readout and two planted faults.
+
+The drawn slice (`signoff/slice.toml`, CI run above):
+
+| Item | Figure |
+|---|---|
+| size | 27.5 um by 102.4 um (2817 um2) |
+| DRC, LVS | 0 errors; match, 97 devices and 16 ports |
+| extracted wiring | 525 fF in all; dip and din 22.6 and 22.5 fF, outp and outn 19.5 fF, clk and clkb 17.2 and 16.6 fF |
+| slice delay from clk at 10 mV, limit 0.65 ns | 0.641 ns at tt, 0.559 ns at ff_hot, 0.956 ns at ss_cold and 85 C (open) |
+| planted faults | a quad finger on the wrong drain fails LVS (caught); the latch tail at a tenth moves the delay row to 2 ns, not counted while the row is open |
+
+![slice layout](doc/slice_layout.png)
 
 ## Getting started
 
@@ -95,28 +114,23 @@ each, and the Makefile checks the order of the generated port list.
 
 ## CI cost
 
-The CPU time of each bench was measured on 20 December 2026 with `time` around `signoff sim
-signoff/vanflash.toml BENCH --corner C -j 1`, or around the trim bench's own command for
-one mismatch sample. Up to seven simulations shared the machine's eight cores during these
-runs, so the times are likely higher than on an idle machine. A figure marked "not run" was
-not measured in this round.
+The whole `.ci/run` on a clean clone on this machine (8 cores) took @ciwall@ minutes and
+@cicpu@ core-minutes (user and system time of the run), against the 200 core-minute budget,
+so the cost stands in `signoff/pending`. The CPU time of the costly benches was taken with
+`time` around `signoff sim signoff/vanflash.toml BENCH --corner C` on the extracted slice,
+with up to ten simulations sharing the eight cores:
 
-| Bench | Runs at tt, ss_cold, ff_hot | CPU minutes a run at tt, ss_cold, ff_hot | Core-minutes a CI run |
+| Bench | Runs at tt, ss_cold, ff_hot | Core-minutes a run | Core-minutes a CI run |
 |---|---|---|---|
-| delay | 3, 2, 2 | 2.2, not run, not run | about 15 at the tt rate |
-| noise | 3, 2, 2 | not run | 3.2 in the first CI run |
-| trim | 20, 20, 20 | 4.6, not run, 4.4 (sample 1 each) | about 270 |
-| staircase | 1, 1, 1 | 8.5, 8.6, 9.0 | 26.1 |
-| conversion | 1, 1, 0 | not run, 9.3, none | about 19 |
-| ladder | 1, 1, 1 | below 0.1 in the first CI run | below 0.3 |
-| kickback | 1, 1, 1 | 25.1, 23.3, not run | about 72 |
-| total | | | about 405 |
+| trim | 20, 20, 20 | 5.1 at ss_cold and at ff_hot | about 310 |
+| kickback | 1, 1, 1 | 27.7 at tt, 26.6 at ss_cold | about 80 |
+| delay | 3, 2, 2 | 3.5 at tt, on the drawing before the trim capacitors were widened | about 25 |
+| staircase, conversion, noise, ladder | 3, 2, 7, 3 | not timed one by one | about 50 |
+| slice configuration with its two faults | | | about 17 |
 
-Where a corner was not run, its total takes the rate of the corners that were.
-
-A whole CI run holds about 405 core-minutes of schematic benches at these rates,
-against the 120 core-minutes that the macro's schematic run may take once the drawn slice
-is added. The trim bench is two thirds of it. KLU took 5 to 12 % off the trim and
-staircase benches and nothing off the delay bench, whose circuit is smaller. The kickback
-bench now runs with gear integration, which costs more than trapezoidal integration at tt
-but finishes at ss_cold, where trapezoidal integration stopped after 39 minutes.
+The trim bench holds slices 1, 8 and 15 with the whole ladder, runs the trim search through
+the cosimulated logic (about 2 minutes a sample, since the event-driven elements double the
+time points) and then bisects each slice's threshold at its found code, at code zero, at both
+full codes and at the four supply and temperature ends (about 3.5 minutes). Bisections that
+confirm a window's edges only when a result lands on one would save about a fifth of the
+second part. Neither the samples nor the corners can be cut, since the locked rows name them.
