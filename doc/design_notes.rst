@@ -101,6 +101,12 @@ Offset of the feedback pair
    Without trim, the thresholds of two samples moved by at most 3.7 mV from 27 C and 1.2 V
    to -40 C and 1.08 V or 85 C and 1.32 V (development slice deck, tt).
 
+   On the drawn slice with its widened trim capacitors, the trim bench reads an untrimmed
+   sigma of 8.11, 6.18 and 5.89 mV at tt, 6.20, 5.91 and 6.62 mV at ss_cold and 9.97, 8.44 and 7.37 mV at
+   ff_hot (slices 1, 8 and 15, 20 samples each, ``signoff sim ... trim --samples 20``). The
+   full code now reaches 22.75 mV at least at ss_cold, and drift, threshold error and cover
+   are met at every corner, so the offset rows remain the only trim-related misses.
+
 Outer thresholds pulled in (design review V8)
    The tap pair sits on the ladder while the signal pair sits behind the mux, so the quad's
    kick reached the two pairs differently, and the dummies' share of it moved with the
