@@ -103,7 +103,8 @@ Offset of the feedback pair
 
    On the drawn slice with its widened trim capacitors, the trim bench reads an untrimmed
    sigma of 8.11, 6.18 and 5.89 mV at tt, 6.20, 5.91 and 6.62 mV at ss_cold and 9.97, 8.44 and 7.37 mV at
-   ff_hot (slices 1, 8 and 15, 20 samples each, ``signoff sim ... trim --samples 20``). The
+   ff_hot (slices 1, 8 and 15, 20 samples each, the tt figures from the trim runs of
+   ``.ci/run`` on a clean clone and the others from ``signoff sim ... trim --samples 20``). The
    full code now reaches 22.75 mV at least at ss_cold, and drift, threshold error and cover
    are met at every corner, so the offset rows remain the only trim-related misses.
 
