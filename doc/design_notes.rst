@@ -895,6 +895,15 @@ Slow after extraction (open)
    the row is missed (``signoff sim ... delay``, each corner). The layout's next step is a
    floorplan with the latch row beside the second stage, which shortens outp and outn.
 
+Power after extraction (open)
+   The conversion bench at tt reads 7.667 mW on the extracted slice against the 6.5 mW
+   limit, where the schematic with its estimated wiring read 5.60 mW (``.ci/run`` on a
+   clean clone, and ``signoff sim ... conversion --corner tt`` before the slice was drawn).
+   Each slice now carries 525 fF of wiring, 17 fF of it on each clock and 20 fF on each
+   latch node, and trim capacitors twice as wide, and all of it is charged every cycle in
+   fifteen slices. No attempt has been made yet. The floorplan that shortens outp, outn and
+   the clocks for speed will also take most of this back.
+
 First decision after a code change
    The slice delay bench changes the trim code in the same reset half as its first probe,
    half a cycle before the clock edge that decides it. On the extracted slice that first

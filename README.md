@@ -40,7 +40,7 @@ and the design notes hold the causes.
 
 | Row | Limit | Worst figure | View | Run | Status |
 |---|---|---|---|---|---|
-| Clock pin to code at 10 mV, 500 MHz | at most 0.85 ns | @delay@ | extracted | CI | open, met at tt (0.772 ns) @delayff@ |
+| Clock pin to code at 10 mV, 500 MHz | at most 0.85 ns | @delay@ | extracted | CI | open, met at tt (0.772 ns) and ff_hot (0.656 ns) |
 | Hold of the latched code | 0 cycles | 0 cycles (every corner) | extracted | CI | met |
 | Input-referred noise (estimate from .noise) | at most 1.5 mV rms | @noise@ | schematic with extracted wiring | CI | met |
 | First-stage gain at take-over, slice 8 | at least 3 V/V | @gainc@ | schematic with extracted wiring | CI | met |
@@ -54,15 +54,15 @@ and the design notes hold the causes.
 | Untrimmed offset sigma, slice 15 | at most 5 mV | @sig15@ | extracted | CI | open |
 | Staircase, wrong codes | 0 | @stair@ | extracted | CI | open, met at tt and ff_hot |
 | Conversion, wrong codes | 0 | @conv@ | extracted | CI | met |
-| Power at 500 MS/s | at most 6.5 mW | @power@ | extracted | CI | met |
-| Input error at a rising edge (design review R4) | at most 1 mV | @settle@ | extracted | CI | open |
+| Power at 500 MS/s | at most 6.5 mW | @power@ | extracted | CI | open (5.60 mW on the schematic) |
+| Input error at a rising edge (design review R4) | at most 1 mV | @settle@ | extracted | CI | open, 1.088 mV at tt |
 | Normal-mode shift against the three-slice bench (R3) | at most 1 mV | @shift@ | extracted | CI | open |
 | Normal-mode threshold error after trim (R3) | at most 1 mV | @merr@ | extracted | CI | open |
 | Outer thresholds at code 0 against +-280 mV (V8) | at most 2 mV | @outer@ | extracted | CI | open |
 | Outer thresholds in the delay bench (V8) | at most 2 mV | @touter@ | extracted | CI | met |
 | Gate boost, three slices and whole quantizer | at most 1.65 V | @boost@ | extracted | CI | met |
 | Ladder span error (R1) | at most 0.5 mV | @ladder@ | schematic (ladder alone) | CI | met |
-| Noise at the centre slice (stretch) | at most 0.8 mV rms | @ncentre@ | schematic with extracted wiring | CI | @ncstat@ |
+| Noise at the centre slice (stretch) | at most 0.8 mV rms | @ncentre@ | schematic with extracted wiring | CI | met |
 | Clock pin to code at 700 MHz (stretch) | at most 0.55 ns | @d700@ | extracted | CI | missed |
 
 The model, its agreement row and DNL, the logic bench, the reset test and the flow rows are
