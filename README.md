@@ -35,35 +35,37 @@ extracted netlist in all fifteen places, with the macro's wires, wells and clock
 estimated loads in `spice/vanflash.spice`. The noise bench holds dip and din by sources, so it
 simulates the comparator, trim array and latch schematics with the drawn slice's extracted
 wiring per net lumped to ground. CI means `signoff run` in a CI run on a clean clone on
-20 December 2026 (`.ci/run`). Rows not met stand in `signoff/pending` with their attempts,
-and the design notes hold the causes.
+20 December 2026 (`.ci/run`). That run ended in SIGNOFF OPEN for the slice and SIGNOFF FAIL
+for the macro, because the power row and a stale pending row were not yet listed right; the
+pending list was then corrected, and no whole run has been made since. Rows not met stand in
+`signoff/pending` with their attempts, and the design notes hold the causes.
 
 | Row | Limit | Worst figure | View | Run | Status |
 |---|---|---|---|---|---|
-| Clock pin to code at 10 mV, 500 MHz | at most 0.85 ns | @delay@ | extracted | CI | open, met at tt (0.772 ns) and ff_hot (0.656 ns) |
+| Clock pin to code at 10 mV, 500 MHz | at most 0.85 ns | 1.2976 ns (ss_cold, 85 C) | extracted | CI | open, met at tt (0.772 ns) and ff_hot (0.656 ns) |
 | Hold of the latched code | 0 cycles | 0 cycles (every corner) | extracted | CI | met |
-| Input-referred noise (estimate from .noise) | at most 1.5 mV rms | @noise@ | schematic with extracted wiring | CI | met |
-| First-stage gain at take-over, slice 8 | at least 3 V/V | @gainc@ | schematic with extracted wiring | CI | met |
-| First-stage gain at take-over, slices 1 and 15 | at least 2.5 V/V | @gaino@ | schematic with extracted wiring | CI | met |
-| Threshold error after trim, 20 samples | at most 4 mV | @terr@ | extracted | CI | met |
-| Drift, 20 samples | at most 7 mV | @drift@ | extracted | CI | met |
-| Trim range, 20 samples | at least 20 mV | @range@ | extracted | CI | met |
-| Trim cover, 20 samples | at least 0 mV | @cover@ | extracted | CI | met |
-| Untrimmed offset sigma, slice 8, 20 samples | at most 5 mV | @sig8@ | extracted | CI | open |
-| Untrimmed offset sigma, slice 1 | at most 5 mV | @sig1@ | extracted | CI | open |
-| Untrimmed offset sigma, slice 15 | at most 5 mV | @sig15@ | extracted | CI | open |
-| Staircase, wrong codes | 0 | @stair@ | extracted | CI | open, met at tt and ff_hot |
-| Conversion, wrong codes | 0 | @conv@ | extracted | CI | met |
-| Power at 500 MS/s | at most 6.5 mW | @power@ | extracted | CI | open (5.60 mW on the schematic) |
-| Input error at a rising edge (design review R4) | at most 1 mV | @settle@ | extracted | CI | open, 1.088 mV at tt |
-| Normal-mode shift against the three-slice bench (R3) | at most 1 mV | @shift@ | extracted | CI | open |
-| Normal-mode threshold error after trim (R3) | at most 1 mV | @merr@ | extracted | CI | open |
-| Outer thresholds at code 0 against +-280 mV (V8) | at most 2 mV | @outer@ | extracted | CI | open |
-| Outer thresholds in the delay bench (V8) | at most 2 mV | @touter@ | extracted | CI | met |
-| Gate boost, three slices and whole quantizer | at most 1.65 V | @boost@ | extracted | CI | met |
-| Ladder span error (R1) | at most 0.5 mV | @ladder@ | schematic (ladder alone) | CI | met |
-| Noise at the centre slice (stretch) | at most 0.8 mV rms | @ncentre@ | schematic with extracted wiring | CI | met |
-| Clock pin to code at 700 MHz (stretch) | at most 0.55 ns | @d700@ | extracted | CI | missed |
+| Input-referred noise (estimate from .noise) | at most 1.5 mV rms | 0.9611 mV rms (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
+| First-stage gain at take-over, slice 8 | at least 3 V/V | 5.117 V/V (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
+| First-stage gain at take-over, slices 1 and 15 | at least 2.5 V/V | 3.652 V/V (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
+| Threshold error after trim, 20 samples | at most 4 mV | 2.688 mV (ff_hot, sample 12) | extracted | CI | met |
+| Drift, 20 samples | at most 7 mV | 5.156 mV (ff_hot, sample 15) | extracted | CI | met |
+| Trim range, 20 samples | at least 20 mV | 22.75 mV (ss_cold, sample 6) | extracted | CI | met |
+| Trim cover, 20 samples | at least 0 mV | 15.5 mV (ss_cold, sample 20) | extracted | CI | met |
+| Untrimmed offset sigma, slice 8, 20 samples | at most 5 mV | 8.442131 mV (ff_hot, sigma of 20 samples) | extracted | CI | open |
+| Untrimmed offset sigma, slice 1 | at most 5 mV | 9.968701 mV (ff_hot, sigma of 20 samples) | extracted | CI | open |
+| Untrimmed offset sigma, slice 15 | at most 5 mV | 7.368262 mV (ff_hot, sigma of 20 samples) | extracted | CI | open |
+| Staircase, wrong codes | 0 | 15 codes (ss_cold) | extracted | CI | open, met at tt and ff_hot |
+| Conversion, wrong codes | 0 | 0 codes (tt) | extracted | CI | met |
+| Power at 500 MS/s | at most 6.5 mW | 7.6673 mW (tt) | extracted | CI | open (5.60 mW on the schematic) |
+| Input error at a rising edge (design review R4) | at most 1 mV | 2.197 mV (ss_cold) | extracted | CI | open, 1.088 mV at tt |
+| Normal-mode shift against the three-slice bench (R3) | at most 1 mV | 3.562 mV (ff_hot) | extracted | CI | open |
+| Normal-mode threshold error after trim (R3) | at most 1 mV | 5.437 mV (ff_hot) | extracted | CI | open |
+| Outer thresholds at code 0 against +-280 mV (V8) | at most 2 mV | 2.281 mV (ss_cold) | extracted | CI | open |
+| Outer thresholds in the delay bench (V8) | at most 2 mV | 1.875 mV (ss_cold, -40 C) | extracted | CI | met |
+| Gate boost, three slices and whole quantizer | at most 1.65 V | 1.6015 V (ss_cold, sample 18) | extracted | CI | met |
+| Ladder span error (R1) | at most 0.5 mV | 0.4686514 mV (ff_hot) | schematic (ladder alone) | CI | met |
+| Noise at the centre slice (stretch) | at most 0.8 mV rms | 0.7377 mV rms (tt) | schematic with extracted wiring | CI | met |
+| Clock pin to code at 700 MHz (stretch) | at most 0.55 ns | 0.6711 ns (tt) | extracted | CI | missed |
 
 The model, its agreement row and DNL, the logic bench, the reset test and the flow rows are
 not built yet, and stand in `signoff/pending` with the trim readout and two planted faults.
@@ -114,8 +116,8 @@ each, and the Makefile checks the order of the generated port list.
 
 ## CI cost
 
-The whole `.ci/run` on a clean clone on this machine (8 cores) took @ciwall@ minutes and
-@cicpu@ core-minutes (user and system time of the run), against the 200 core-minute budget,
+The whole `.ci/run` on a clean clone on this machine (8 cores) took 84 minutes and
+519 core-minutes (user and system time of the run), against the 200 core-minute budget,
 so the cost stands in `signoff/pending`. The CPU time of the costly benches was taken with
 `time` around `signoff sim signoff/vanflash.toml BENCH --corner C` on the extracted slice,
 with up to ten simulations sharing the eight cores:
