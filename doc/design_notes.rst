@@ -918,6 +918,15 @@ First decision after a code change
    held code at tt and 85 C, and read 0.640 ns as its worst case there. Whether dip and
    din are not yet restored after the capacitors switch, or the trim decode is still
    settling, was not traced.
+   The slice bench and the macro's delay bench now let one cycle pass after each code
+   change before the first probe.
+
+Decision read on both latch outputs
+   With the drawn slice's wiring on the noise bench, the losing latch output rose to about
+   0.46 V and turned back without crossing half the supply, and the post, which asked both
+   outputs for a crossing, stopped at ss_cold and -40 C (``signoff sim ... noise --corner
+   ss_cold``). The decision is now the first crossing of either output, and the bench then
+   read 0.961 mV rms and gains of 5.1 and 3.7 V/V at ss_cold and 85 C.
 
 Crossed corners
 ---------------
