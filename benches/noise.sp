@@ -144,15 +144,19 @@ end
 let probe = vector(3)
 let steps = 0
 let searching = 1
+* the window is halved first, and an end is probed only when the search closes on it;
+* a part in a million over the resolution counts as narrow enough, against rounding
 while searching gt 0
   let index = 0
   while index lt 3
     let probe[index] = (low[index] + high[index]) / 2
-    if low_known[index] eq 0
-      let probe[index] = low[index]
-    else
-      if high_known[index] eq 0
-        let probe[index] = high[index]
+    if high[index] - low[index] le 0.25m * 1.000001
+      if low_known[index] eq 0
+        let probe[index] = low[index]
+      else
+        if high_known[index] eq 0
+          let probe[index] = high[index]
+        end
       end
     end
     let index = index + 1
@@ -181,32 +185,36 @@ while searching gt 0
   let searching = 0
   let index = 0
   while index lt 3
-    if low_known[index] eq 0
-      if decision[index] eq 0
-        let low_known[index] = 1
-      else
-        let high[index] = low[index]
+    if high[index] - low[index] gt 0.25m * 1.000001
+      if decision[index] eq 1
+        let high[index] = probe[index]
         let high_known[index] = 1
-        let span[index] = 2 * span[index]
-        let low[index] = high[index] - span[index]
-        let widenings[index] = widenings[index] + 1
+      else
+        let low[index] = probe[index]
+        let low_known[index] = 1
       end
     else
-      if high_known[index] eq 0
-        if decision[index] eq 1
-          let high_known[index] = 1
-        else
-          let low[index] = high[index]
+      if low_known[index] eq 0
+        if decision[index] eq 0
           let low_known[index] = 1
+        else
+          let high[index] = low[index]
+          let high_known[index] = 1
           let span[index] = 2 * span[index]
-          let high[index] = low[index] + span[index]
+          let low[index] = high[index] - span[index]
           let widenings[index] = widenings[index] + 1
         end
       else
-        if decision[index] eq 1
-          let high[index] = probe[index]
-        else
-          let low[index] = probe[index]
+        if high_known[index] eq 0
+          if decision[index] eq 1
+            let high_known[index] = 1
+          else
+            let low[index] = high[index]
+            let low_known[index] = 1
+            let span[index] = 2 * span[index]
+            let high[index] = low[index] + span[index]
+            let widenings[index] = widenings[index] + 1
+          end
         end
       end
     end
@@ -214,7 +222,7 @@ while searching gt 0
       echo "error: no threshold found for slice index $&index"
       quit 1
     end
-    if low_known[index] eq 0 or high_known[index] eq 0 or high[index] - low[index] gt 0.25m
+    if low_known[index] eq 0 or high_known[index] eq 0 or high[index] - low[index] gt 0.25m * 1.000001
       let searching = 1
     end
     let index = index + 1

@@ -111,15 +111,19 @@ while code_index lt 2
   let probe = vector(3)
   let steps = 0
   let searching = 1
+  * the window is halved first, and an end is probed only when the search closes on it;
+  * a part in a million over the resolution counts as narrow enough, against rounding
   while searching gt 0
     let index = 0
     while index lt 3
       let probe[index] = (low[index] + high[index]) / 2
-      if low_known[index] eq 0
-        let probe[index] = low[index]
-      else
-        if high_known[index] eq 0
-          let probe[index] = high[index]
+      if high[index] - low[index] le resolution * 1.000001
+        if low_known[index] eq 0
+          let probe[index] = low[index]
+        else
+          if high_known[index] eq 0
+            let probe[index] = high[index]
+          end
         end
       end
       let index = index + 1
@@ -151,32 +155,36 @@ while code_index lt 2
     let searching = 0
     let index = 0
     while index lt 3
-      if low_known[index] eq 0
-        if decision[index] eq 0
-          let low_known[index] = 1
-        else
-          let high[index] = low[index]
+      if high[index] - low[index] gt resolution * 1.000001
+        if decision[index] eq 1
+          let high[index] = probe[index]
           let high_known[index] = 1
-          let span[index] = 2 * span[index]
-          let low[index] = high[index] - span[index]
-          let widenings[index] = widenings[index] + 1
+        else
+          let low[index] = probe[index]
+          let low_known[index] = 1
         end
       else
-        if high_known[index] eq 0
-          if decision[index] eq 1
-            let high_known[index] = 1
-          else
-            let low[index] = high[index]
+        if low_known[index] eq 0
+          if decision[index] eq 0
             let low_known[index] = 1
+          else
+            let high[index] = low[index]
+            let high_known[index] = 1
             let span[index] = 2 * span[index]
-            let high[index] = low[index] + span[index]
+            let low[index] = high[index] - span[index]
             let widenings[index] = widenings[index] + 1
           end
         else
-          if decision[index] eq 1
-            let high[index] = probe[index]
-          else
-            let low[index] = probe[index]
+          if high_known[index] eq 0
+            if decision[index] eq 1
+              let high_known[index] = 1
+            else
+              let low[index] = high[index]
+              let low_known[index] = 1
+              let span[index] = 2 * span[index]
+              let high[index] = low[index] + span[index]
+              let widenings[index] = widenings[index] + 1
+            end
           end
         end
       end
@@ -184,7 +192,7 @@ while code_index lt 2
         echo "error: no threshold found for slice index $&index at code $&code"
         quit 1
       end
-      if low_known[index] eq 0 or high_known[index] eq 0 or high[index] - low[index] gt resolution
+      if low_known[index] eq 0 or high_known[index] eq 0 or high[index] - low[index] gt resolution * 1.000001
         let searching = 1
       end
       let index = index + 1

@@ -124,7 +124,7 @@ if {[catch {
             foreach point $drift_conditions {
                 lassign $point vdd temp
                 trim::condition $vdd $temp
-                set moved [trim::thresholds $sources $trimmed 2.5e-3 0.5e-3]
+                set moved [trim::thresholds $sources $trimmed 3.5e-3 0.5e-3]
                 foreach k $held {
                     if {[trim::code $k] != [dict get $fused $k]} {
                         error "slice $k holds code [trim::code $k], not its fused [dict get $fused $k], at $vdd V and $temp C"

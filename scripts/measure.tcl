@@ -240,8 +240,9 @@ proc measure::power {vdd currents} {
     return [expr {$vdd * $total}]
 }
 
-# threshold search on a dc input, one decision a step: the window widens until its ends
-# give opposite decisions, then halves to the resolution; d = 1 means the input is above.
+# threshold search on a dc input, one decision a step; d = 1 means the input is above. The
+# window is halved to the resolution first, and an end is probed only when the search closes
+# on it without a decision there, after which the window widens beyond that end.
 # A comparator with memory decides by its previous decision, so every probe follows a preset
 # cycle whose decision is the given preset (0 or 1), unless the cycle before already gave it.
 proc measure::bisect_start {expected half_window resolution {preset 0} {widenings 6}} {
@@ -257,15 +258,23 @@ proc measure::bisect_start {expected half_window resolution {preset 0} {widening
         margin [expr {2.0 * $half_window}] misses 0 cycles 0 undecided 0]
 }
 
+# a window within a part in a million of the resolution counts as narrow enough, so that
+# rounding on a binary grid costs no extra probe
+proc measure::bisect_narrow {state} {
+    dict with state {
+        return [expr {$high - $low <= $resolution * (1 + 1e-6)}]
+    }
+}
+
 proc measure::bisect_probe {state} {
     dict with state {
+        if {![bisect_narrow $state] || ($low_known && $high_known)} {
+            return [expr {($low + $high) / 2.0}]
+        }
         if {!$low_known} {
             return $low
         }
-        if {!$high_known} {
-            return $high
-        }
-        return [expr {($low + $high) / 2.0}]
+        return $high
     }
 }
 
@@ -329,7 +338,7 @@ proc measure::bisect_record {state kind decision {retries 3}} {
 
 proc measure::bisect_done {state} {
     dict with state {
-        return [expr {$low_known && $high_known && $high - $low <= $resolution}]
+        return [expr {$low_known && $high_known && [bisect_narrow $state]}]
     }
 }
 
@@ -341,9 +350,18 @@ proc measure::bisect_update {state decision} {
         error "measure: the search has already ended"
     }
     set probe [bisect_probe $state]
+    set narrow [bisect_narrow $state]
     dict incr state steps
     dict with state {
-        if {!$low_known} {
+        if {!$narrow} {
+            if {$decision == 1} {
+                set high $probe
+                set high_known 1
+            } else {
+                set low $probe
+                set low_known 1
+            }
+        } elseif {!$low_known} {
             if {$decision == 0} {
                 set low_known 1
             } else {
@@ -353,20 +371,14 @@ proc measure::bisect_update {state decision} {
                 set low [expr {$high - $span}]
                 incr widenings
             }
-        } elseif {!$high_known} {
-            if {$decision == 1} {
-                set high_known 1
-            } else {
-                set low $high
-                set low_known 1
-                set span [expr {2.0 * $span}]
-                set high [expr {$low + $span}]
-                incr widenings
-            }
         } elseif {$decision == 1} {
-            set high $probe
+            set high_known 1
         } else {
-            set low $probe
+            set low $high
+            set low_known 1
+            set span [expr {2.0 * $span}]
+            set high [expr {$low + $span}]
+            incr widenings
         }
     }
     if {[dict get $state widenings] > [dict get $state limit]} {

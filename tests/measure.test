@@ -194,9 +194,9 @@ test power-4 {a garbled current fails} -body {
 
 # bisection
 
-proc search {threshold expected {polarity 1}} {
+proc search {threshold expected {polarity 1} {limit 40}} {
     set state [measure::bisect_start $expected 8.0 0.25]
-    for {set i 0} {$i < 40 && ![measure::bisect_done $state]} {incr i} {
+    for {set i 0} {$i < $limit && ![measure::bisect_done $state]} {incr i} {
         set input [measure::bisect_probe $state]
         set decision [expr {($input > $threshold) == ($polarity == 1)}]
         set state [measure::bisect_update $state $decision]
@@ -204,10 +204,20 @@ proc search {threshold expected {polarity 1}} {
     list [measure::bisect_result $state] [dict get $state steps]
 }
 
-test bisect-1 {a threshold inside the window in eight steps} -body {
+test bisect-1 {a threshold inside the window in six steps, no end probed} -body {
     lassign [search 3.3 0.0] found steps
     list [close_to $found 3.3 0.125] $steps
-} -result {1 8}
+} -result {1 6}
+
+test bisect-1a {a threshold just inside the low end costs one probe of that end} -body {
+    lassign [search -7.9 0.0] found steps
+    list [close_to $found -7.9 0.125] $steps
+} -result {1 7}
+
+test bisect-1b {a threshold just inside the high end costs one probe of that end} -body {
+    lassign [search 7.9 0.0] found steps
+    list [close_to $found 7.9 0.125] $steps
+} -result {1 7}
 
 test bisect-2 {a threshold above the window is reached by widening} -body {
     lassign [search 21.7 0.0] found
@@ -220,7 +230,7 @@ test bisect-3 {a threshold below the window is reached by widening} -body {
 } -result 1
 
 test bisect-4 {a reversed decision never brackets and fails} -body {
-    search 3.3 0.0 -1
+    search 3.3 0.0 -1 400
 } -returnCodes error -match glob -result {*widenings*}
 
 test bisect-5 {a decision that is no bit fails} -body {

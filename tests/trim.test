@@ -4,8 +4,10 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim_session.tcl]
 
+# a threshold on the bisection's grid ends exactly half the resolution from the result, which
+# rounding may put a hair beyond
 proc close_to {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
+    expr {abs($value - $expected) <= $tolerance * (1 + 1e-6)}
 }
 
 # a stand-in for ngspice: each slice trips at its threshold plus its memory after a 0 and
