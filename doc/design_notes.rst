@@ -503,6 +503,25 @@ Trim bench cost
    bench's command by hand with KLU, on a shared machine), so 60 runs hold about two thirds
    of a CI run's CPU time.
 
+Bisection cost
+   Every bisection probed both ends of its window before it halved it, so a search that
+   found its threshold inside the window spent two or three cycles on the ends. The ends
+   are now probed only when a search closes on one of them, and the window then widens
+   beyond it as before. With the drawn slice at tt, sample 1 of the trim bench took 102
+   cycles in its thresholds deck against 129 before, and its figures moved by at most one
+   bisection step (``signoff sim ... trim --corner tt --samples 2``, before and after). Its
+   two samples took 394 s of CPU in all. The drift bisection starts from a 3.5 mV window
+   instead of 2.5 mV, which takes the same four probes and spares the widening that drifts
+   of 3 to 4 mV needed. The delay, slice delay and noise benches use the same search.
+
+Tolerances do not buy iterations
+   On 40 ns of the trim bench's thresholds deck (tt, sample 1, by hand), ngspice took 808
+   time points and 3429 iterations at the bench's settings, 705 and 3477 with trtol 15,
+   642 and 3473 with reltol 3e-3, and 808 and 3374 with abstol 1e-10 and vntol 1e-5. About
+   90 % of the time is device evaluation, about 6 ms an iteration for the 528 MOSFETs of
+   three extracted slices and their muxes, so fewer time points with more iterations each
+   save nothing, and the settings were kept.
+
 Time step too small at ss_cold
    One sample of 20 at ss_cold stopped on a time step too small at the node vrefp with
    trapezoidal integration at reltol 1e-3. The same sample ran through with gear
