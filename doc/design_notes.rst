@@ -519,7 +519,7 @@ Tolerances do not buy iterations
    time points and 3429 iterations at the bench's settings, 705 and 3477 with trtol 15,
    642 and 3473 with reltol 3e-3, and 808 and 3374 with abstol 1e-10 and vntol 1e-5. About
    90 % of the time is device evaluation, about 6 ms an iteration for the 528 MOSFETs of
-   three extracted slices and their muxes, so fewer time points with more iterations each
+   three extracted slices, their muxes and loads, so fewer time points with more iterations each
    save nothing, and the settings were kept.
 
 Time step too small at ss_cold
