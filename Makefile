@@ -63,13 +63,18 @@ conversion-ss-cold: build
 # each block's shortest bench at the crossings of process, supply, temperature and passives
 # that the locked corners leave out; hours of CPU, so outside CI
 CROSSINGS := ss_hot ss_cold_high ff_cold_low ff_hot_low ff_hot_wcs ss_cold_bcs
+# a missed row is a result here, so every run goes ahead and the misses are listed at the end
 crossed: build
-	@for corner in $(CROSSINGS); do \
+	@failed=""; \
+	for corner in $(CROSSINGS); do \
 	    for bench in ladder noise delay conversion; do \
-	        signoff sim corners/crossed.toml $$bench --corner $$corner -j 1 --out build/crossed/$$corner/$$bench || exit 1; \
+	        signoff sim corners/crossed.toml $$bench --corner $$corner -j 1 --out build/crossed/$$corner/$$bench \
+	            || failed="$$failed $$corner/$$bench"; \
 	    done; \
-	    signoff sim corners/crossed.toml trim --corner $$corner --samples 2 -j 1 --out build/crossed/$$corner/trim || exit 1; \
-	done
+	    signoff sim corners/crossed.toml trim --corner $$corner --samples 2 -j 1 --out build/crossed/$$corner/trim \
+	        || failed="$$failed $$corner/trim"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossed: missed or failed in$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
