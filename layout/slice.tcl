@@ -106,10 +106,12 @@ set devices {
 # rows from top to bottom: centre devices, then each side from the axis outward; the
 # left side is the mirror image of the right, so dip and din see the same wiring
 set rows {
-    latch_p  {{}              {l_m1 l_m3 l_m9 c_m23 c_m27}    {l_m5 l_m7 l_m11 c_m25 c_m28}}
-    latch_n  {{}              {l_m2 l_m4 l_m10 c_m24 c_m29}   {l_m6 l_m8 l_m12 c_m26 c_m30}}
-    comp_p   {c_m13           {c_m14 c_m7 c_m20 c_m22a}       {c_m15 c_m8 c_m21 c_m22b}}
-    comp_n   {{}              {c_m16 c_m18 c_m5}              {c_m17 c_m19 c_m6}}
+    latch_p  {{}              {l_m1 l_m3 l_m9}                {l_m5 l_m7 l_m11}}
+    latch_n  {{}              {l_m2 l_m4 l_m10}               {l_m6 l_m8 l_m12}}
+    second_p {c_m13           {c_m14 c_m23 c_m27}             {c_m15 c_m25 c_m28}}
+    second_n {{}              {c_m16 c_m18 c_m24 c_m29}       {c_m17 c_m19 c_m26 c_m30}}
+    first_p  {{}              {c_m7 c_m20 c_m22a}             {c_m8 c_m21 c_m22b}}
+    first_n  {{}              {c_m5}                          {c_m6}}
     caps     {{}              {t_m43 t_m44 t_m45 t_m46 t_m47 t_m54} {t_m49 t_m50 t_m51 t_m52 t_m53 t_m48}}
     quad     {c_quad          {c_m12 c_m9 c_r1}               {c_m11 c_m10}}
     trim_p1  {t_m1            {t_m3 t_m4 t_m7 t_m8 t_m11}     {t_m19 t_m20 t_m23 t_m24 t_m27}}
@@ -135,14 +137,18 @@ set hanging {c_m13}
 # track and must not overlap. Nets that swing against each other (outp and outn, d and
 # db) are kept off neighbouring tracks, because their coupling counts about twice
 set tracks {
-    latch_p.gate {{outp outn} {xs xr} d {outp_low outn_low} db}
-    latch_p.sd   {{xs xr} {d db} {outp_low outn_low} cut vdd}
-    latch_n.gate {{outp outn} d {outp_low outn_low} db}
-    latch_n.sd   {d {outp_low outn_low} {xs xr} db cut cut_mid vss}
-    comp_p.gate  {cut din dip cut clk outn clkb outp clk}
-    comp_p.sd    {{dip din} {outp outn} tl fs vdd}
-    comp_n.gate  {{dip din} clk outn clk outp}
-    comp_n.sd    {{dip din} {xp xn} {outp outn} vss}
+    latch_p.gate {d {outp outn} {xs xr} db}
+    latch_p.sd   {{xs xr} {d db} vdd}
+    latch_n.gate {d {outp outn} db}
+    latch_n.sd   {d {xs xr} db vss}
+    second_p.gate {{outp_low outn_low} outn clkb outp}
+    second_p.sd  {{outp outn} tl {outp_low outn_low} cut vdd}
+    second_n.gate {{dip din} outn {outp_low outn_low} outp}
+    second_n.sd  {{outp outn} {outp_low outn_low} cut cut_mid vss}
+    first_p.gate {cut din dip cut clk}
+    first_p.sd   {{dip din} fs vdd}
+    first_n.gate {clk}
+    first_n.sd   {{dip din} {xp xn} vss}
     quad.gate    {inp refn refp inn vss clkb}
     quad.sd      {vss xp xn vss nd}
     caps.gate    {{dip din}}
