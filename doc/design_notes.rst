@@ -69,6 +69,12 @@ Feedback current after the decision
    recharge the other, and the comparator oscillated within the cycle. The cut saves about
    a tenth of the increase, because most of the extra current flows through the pair while
    it regenerates.
+   A faster cut (M24 and M26 at 0.6 um, M27 and M28 at 1.5 um, M29 and M30 at 1.2 um) took
+   slice 8's current through M22 from 87.7 to 73.4 uA but raised the reset devices' from
+   60.2 to 69.9 uA, because the side held high then falls all the way and must be
+   restored, and the slice drew 256.7 against 257.0 uA (development copy of the conversion
+   deck on the first drawing of the slice, tt, first 20 cycles). The cut logic keeps its
+   sizes.
 
 Incomplete reset at ss_cold
    With the feedback pair's drains on dip and din, the 1 um reset PMOS left din 15 mV short
@@ -130,6 +136,19 @@ Slow at 1.08 V
    latch (M14 and M15 at 0.13 um) took 45 ps off at -40 C in the development deck but let
    the latch take over so early that the gain at ss_cold and 85 C fell to 1.0 to 1.4 V/V
    (``signoff sim ... noise``), so it was not kept.
+
+Second-stage input pair narrowed
+   M18 and M19 sink the tail's current until dip and din have fallen, so at 6 um they cost
+   both tail current and time. At 5 um the slice delay at ss_cold is 0.763 and 0.882 ns
+   (-40 and 85 C) against 0.760 and 0.931 ns at 6 um on the same drawing (``signoff sim
+   signoff/slice.toml slice_delay --corner ss_cold``), and the conversion bench reads
+   7.274 against 7.407 mW at tt. The gains at ss_cold are 5.43 and 4.16 V/V at slice 8 and
+   2.95 and 3.43 V/V at the worse outer slice (-40 and 85 C), against the 3 and 2.5 V/V of
+   the gain rows, and the noise is at most 0.974 mV rms (``signoff sim ... noise --corner
+   ss_cold``, schematic with the first drawing's wiring). At 4 um the gain rows were missed
+   (Layout, slow after extraction). With two samples at ss_cold the trim range is 26.75 mV
+   at least and the threshold error 1.375 mV at most (``signoff sim ... trim --corner
+   ss_cold --samples 2``).
 
 Wire loads in the leaf cells (design review V7)
    The comparator and trim array schematics carried their own cparasitic estimates, which
@@ -252,6 +271,16 @@ Wire loads in the tree's schematic
    buffer), with the wires in that level, so that the cells can be drawn without them. The
    tree still takes 165 ps from the clk pin to a slice's clk at ss_cold and -40 C
    (development deck with the tree).
+
+Smaller slice buffers (not kept)
+   Slice buffers of 3 um by 1.5 um took the conversion bench at tt from 7.274 to 6.998 mW,
+   but the macro's delay at ss_cold and 85 C rose from 1.106 to 1.151 ns, and slice 1's
+   threshold at code 0 moved to 4.125 mV inside -280 mV, against 1.875 mV with the 5 um
+   buffers and the 2 mV of the outer threshold row (``signoff sim ... delay --corner
+   ss_cold``). The slower clkb edge moves the dummy kick through R1 against the quad's own
+   kick. The buffers stay at 5 um by 2.5 um. The tree draws 1.69 mA at tt (development
+   copy of the conversion deck, first 20 cycles), and by the device sizes most of it
+   charges the slices' own clk and clkb loads.
 
 Ladder
 ------
@@ -596,14 +625,18 @@ that the generator gives its own ring. From the top the rows are:
    * - Row
      - Devices
    * - latch PMOS
-     - latch M1, M3, M5, M7, M9, M11 and the cut logic's M23, M25, M27, M28
+     - latch M1, M3, M5, M7, M9, M11
    * - latch NMOS
-     - latch M2, M4, M6, M8, M10, M12 and the cut logic's M24, M26, M29, M30
-   * - comparator PMOS
-     - M13 on the axis, M14 and M15, M7 and M8, the cross-coupled pair M20 and M21, and
-       M22 as two 8 um halves, one on each side, which LVS merges
-   * - comparator NMOS
-     - M16 and M17, M18 and M19, M5 and M6
+     - latch M2, M4, M6, M8, M10, M12
+   * - second stage PMOS
+     - M13 on the axis, M14 and M15, and the cut logic's M23, M25, M27, M28
+   * - second stage NMOS
+     - M16 and M17, M18 and M19, and the cut logic's M24, M26, M29, M30
+   * - first stage PMOS
+     - M7 and M8, the cross-coupled pair M20 and M21, and M22 as two 8 um halves, one on
+       each side, which LVS merges
+   * - first stage NMOS
+     - M5 and M6
    * - trim capacitors
      - trim array M43 to M54, the dip capacitors left and the din capacitors right
    * - input quad
@@ -625,8 +658,9 @@ the rows. A net without a mirror partner (clk, clkb, cut, the magnitude bits, vd
 has a column on each side, so that every wire beside dip has its twin beside din. Nets
 that swing against each other (outp and outn, d and db, outp and xs, clk and clkb) are
 not placed on neighbouring tracks or columns, because their coupling counts about twice.
-Between outn and outp lies a clk or clkb track, and a column that carries nothing at that
-height or a quiet net separates the columns of dip, outp, xs, d, clk and clkb. Devices
+Between outn and outp lies the clkb track or the outp_low and outn_low track, and a
+column that carries nothing at that height or a quiet net separates the columns of dip,
+outp, xs, d, clk and clkb. Devices
 stand on the lower edge of their row's ring, except the latch tail M13, which hangs from
 the upper edge to keep the clkb drop short. Where a device has two or four fingers, the
 drain on the critical node (dip, din, outp, outn, d and db) is the inner stripe, as the
@@ -657,22 +691,19 @@ body and the GatPoly heads that touch it, grown by 0.18 um). ``make layout-plot`
    * - LVS against ``xschem/slice.sch``
      - match, 97 devices and 16 ports
    * - Size
-     - 27.5 um by 102.4 um, 2817 um2
+     - 27.5 um by 115.3 um, 3156 um2
    * - Check times
-     - drc 16 to 18 s alone (104 s beside two simulations), lvs 2 to 3 s, pex 2 to 3 s
+     - drc 12 s alone (79 s beside two simulations), lvs 2 to 3 s, pex 2 to 3 s
    * - Extracted wiring capacitance
-     - 525 fF, of which dip and din 22.6 and 22.5 fF, outp and outn 19.5 and 19.5 fF,
-       clk and clkb 17.2 and 16.6 fF, d and db 12.6 and 14.0 fF, xp and xn 12.1 and 12.0 fF
+     - 515 fF, of which dip and din 20.3 and 20.4 fF, outp and outn 15.2 and 14.7 fF,
+       clk and clkb 9.3 and 20.0 fF, d and db 11.9 and 13.7 fF, xp and xn 11.2 and 11.1 fF
    * - Centre threshold at code 0
-     - +0.75 mV at tt, +0.25 and -0.25 mV at ss_cold (-40 and 85 C), +0.75 mV at ff_hot
-       (bisection to 1 mV)
+     - -1.25 and -1.75 mV at tt (-40 and 85 C), -1.75 mV at ss_cold, -1.25 and -1.75 mV at
+       ff_hot (bisection to 1 mV)
 
-The delay row is read at codes 0 and 15. The slice delay bench gives the code-0 figures
-below, but at code 15 it reads 2 ns at every corner on the extracted slice, because it
-bisects the code-15 threshold wrongly (see the note on the first decision after a code
-change). The code-15 figures come from a development copy of the bench whose trim
-sources hold code 15 from the start and which runs that code alone, on the same
-extracted netlist.
+The delay row is read at codes 0 and 15, and the slice delay bench lets one cycle pass
+after each code change (see the note on the first decision after a code change). The
+figures below are the second drawing's, with M18 and M19 at 5 um.
 
 .. list-table:: Slice delay on the extracted slice, limit 0.65 ns, worst of slices 1, 8 and 15
    :header-rows: 1
@@ -683,23 +714,23 @@ extracted netlist.
      - Code 15, -40 C
      - Code 15, 85 C
    * - tt
-     - 0.477 ns
-     - 0.615 ns
-     - 0.507 ns
-     - 0.641 ns
+     - 0.442 ns
+     - 0.549 ns
+     - 0.475 ns
+     - 0.576 ns
    * - ss_cold
-     - 0.781 ns
-     - 0.855 ns
-     - 0.813 ns
-     - 0.956 ns
+     - 0.731 ns
+     - 0.775 ns
+     - 0.763 ns
+     - 0.882 ns
    * - ff_hot
-     - 0.384 ns
-     - 0.547 ns
-     - 0.395 ns
-     - 0.559 ns
+     - 0.343 ns
+     - 0.491 ns
+     - 0.357 ns
+     - 0.503 ns
 
 The trim reach is the move of each slice's threshold from code 0 to code 15, from the
-same runs. At ff_hot and 85 C a code step at the outer slices is then about 3.5 mV.
+same runs. At ff_hot and 85 C a code step at the outer slices is then about 3.9 mV.
 
 .. list-table:: Trim reach at code 15 on the extracted slice, slices 1, 8 and 15
    :header-rows: 1
@@ -708,14 +739,14 @@ same runs. At ff_hot and 85 C a code step at the outer slices is then about 3.5 
      - -40 C
      - 85 C
    * - tt
-     - 40.0, 34.3 and 42.0 mV
-     - 48.5, 43.5 and 49.5 mV
+     - 44.0, 37.7 and 46.0 mV
+     - 52.0, 47.5 and 54.0 mV
    * - ss_cold
-     - 37.1, 29.7 and 37.5 mV
-     - 42.0, 38.5 and 46.0 mV
+     - 39.7, 31.7 and 40.0 mV
+     - 47.5, 40.0 and 47.5 mV
    * - ff_hot
-     - 45.5, 41.5 and 47.0 mV
-     - 53.5, 50.0 and 55.0 mV
+     - 48.5, 44.5 and 50.0 mV
+     - 57.5, 54.0 and 59.0 mV
 
 The slice is 27.5 um wide, so a column of fifteen slices along that side is about 410 um
 long, where the floorplan for the wire estimates assumed about 15 um of pitch and 250 um
@@ -890,19 +921,192 @@ Slow after extraction (open)
    ss_cold, where the schematic without wire loads already takes 0.617 ns at 85 C and the
    wiring on dip and on outp remains about 18 fF over the schematic's estimates.
 
-   In the macro, with the clock tree and the mux, the delay bench reads 0.634 and 0.772 ns
-   at tt (-40 and 85 C), against the 0.85 ns row, and 0.994 and 1.298 ns at ss_cold, where
-   the row is missed (``signoff sim ... delay``, each corner). The layout's next step is a
-   floorplan with the latch row beside the second stage, which shortens outp and outn.
+   In the macro, with the clock tree and the mux, the delay bench read 0.634 and 0.772 ns
+   at tt (-40 and 85 C) on that drawing, against the 0.85 ns row, and 0.994 and 1.298 ns at
+   ss_cold (``signoff sim ... delay``, each corner).
+
+   The second drawing gives the second stage rows of its own directly below the latch
+   rows, with the first stage's rows below them and above the trim capacitors (the row
+   table above). The cut logic moved from the latch rows into the second stage rows, so
+   outp, outn and cut no longer cross the first stage's rows, and the latch channels lost
+   seven tracks. The slice grew from 102.4 to 115.3 um in height at the same width. The
+   wiring changed as below (``signoff extract``, the second drawing with M18 and M19 at
+   5 um). clkb grew because its columns now run from the second stage PMOS row down to R1
+   beside the quad. With the second stage NMOS row above the PMOS row instead, clkb came
+   to 17.8 fF but dip and din to 21.6 and 21.8 fF, so that order was not kept.
+
+   .. list-table:: Wiring of the switching nets
+      :header-rows: 1
+
+      * - Net
+        - First drawing
+        - Second drawing
+      * - dip, din
+        - 22.6, 22.5 fF
+        - 20.3, 20.4 fF
+      * - outp, outn
+        - 19.5, 19.5 fF
+        - 15.2, 14.7 fF
+      * - clk, clkb
+        - 17.2, 16.6 fF
+        - 9.3, 20.0 fF
+      * - cut
+        - 26.9 fF
+        - 23.1 fF
+      * - fs
+        - 22.0 fF
+        - 19.2 fF
+      * - tl
+        - 12.2 fF
+        - 8.7 fF
+      * - xp, xn
+        - 12.1, 12.0 fF
+        - 11.2, 11.1 fF
+      * - outp_low, outn_low
+        - 6.4, 6.3 fF
+        - 7.3, 7.3 fF
+      * - all nets
+        - 525.4 fF
+        - 514.6 fF
+
+   .. list-table:: Slice delay at ss_cold, ``signoff sim signoff/slice.toml slice_delay``
+      :header-rows: 1
+
+      * - Drawing
+        - -40 C
+        - 85 C
+      * - first drawing (code-15 copy of the bench, table above)
+        - 0.813 ns
+        - 0.956 ns
+      * - second drawing
+        - 0.760 ns
+        - 0.931 ns
+      * - second drawing, M18 and M19 at 5 um (Comparator)
+        - 0.763 ns
+        - 0.882 ns
+
+   The macro's delay bench then reads 0.921 and 1.106 ns at ss_cold (-40 and 85 C,
+   ``signoff sim ... delay --corner ss_cold --at temp=...``). Both delay rows stay missed at
+   ss_cold, where the slice's schematic alone takes 0.617 ns at 85 C.
 
 Power after extraction (open)
-   The conversion bench at tt reads 7.667 mW on the extracted slice against the 6.5 mW
-   limit, where the schematic with its estimated wiring read 5.60 mW (``.ci/run`` on a
-   clean clone, and ``signoff sim ... conversion --corner tt`` before the slice was drawn).
-   Each slice now carries 525 fF of wiring, 17 fF of it on each clock and 20 fF on each
-   latch node, and trim capacitors twice as wide, and all of it is charged every cycle in
-   fifteen slices. No attempt has been made yet. The floorplan that shortens outp, outn and
-   the clocks for speed will also take most of this back.
+   The conversion bench at tt read 7.667 mW on the first drawing of the slice against the
+   6.5 mW limit, where the schematic with its estimated wiring had read 5.60 mW (``.ci/run``
+   on a clean clone). A development copy of the bench's deck, from a ``signoff sim`` run
+   folder, fed the clock tree, the muxes, slice 8 and the other slices through supplies of
+   their own and split that figure as follows.
+
+   .. list-table:: Power at tt on the first drawing (development copy, 64 cycles)
+      :header-rows: 1
+
+      * - Part
+        - Power
+        - Budget
+      * - clock tree, with the slices' clk and clkb loads
+        - 2.057 mW
+        - 1.2 mW
+      * - fifteen slices (comparator, trim array, SR latch, DAC gate loads)
+        - 4.558 mW
+        - 2.4 mW
+      * - fifteen muxes
+        - 0.360 mW
+        - in the reserve
+      * - ladder, drawn from its ends and counted at vdd
+        - 0.692 mW
+        - 1.0 mW
+      * - total
+        - 7.667 mW
+        - 6.5 mW
+
+   A second copy, over the first 20 cycles, fed slice 8's PMOS sources through one supply
+   for each group of devices. Of the slice's 308 uW, 105 uW flow through the feedback
+   pair's switch M22, 79 uW through the second stage's tail M13, 72 uW through the reset
+   devices M7 and M8, 41 uW through the cut logic, 11 uW through the SR latch, and nothing
+   through the trim decode. The feedback pair holds the winning side of dip and din high
+   against its quad until cut rises, about 0.5 ns after the decision at tt, and the tail
+   current flows through M18 and M19 until dip and din have fallen.
+
+   Each extracted net's share was estimated as its wiring capacitance times vdd times its
+   rising swing per cycle times 500 MHz, with the swing taken from slice 8's waveforms in
+   the first copy. The wiring takes 136.5 uW of each slice, or 2.05 mW in all, and the
+   0.38 mW of it on clk and clkb is drawn through the clock tree. Note that outp and outn
+   swing less than the supply on average, because each rises only in the cycles that it
+   wins, and that d and db switch only when the code changes.
+
+   .. list-table:: Wiring power of slice 8 on the first drawing, largest first
+      :header-rows: 1
+
+      * - Net
+        - Wiring
+        - Rising swing a cycle
+        - Power
+      * - cut
+        - 26.9 fF
+        - 1.26 V
+        - 20.3 uW
+      * - dip, din
+        - 22.6, 22.5 fF
+        - 1.14, 1.09 V
+        - 15.4, 14.7 uW
+      * - clk, clkb
+        - 17.2, 16.6 fF
+        - 1.26, 1.26 V
+        - 13.1, 12.6 uW
+      * - outp, outn
+        - 19.5, 19.5 fF
+        - 0.81, 0.60 V
+        - 9.5, 7.0 uW
+      * - nd
+        - 10.1 fF
+        - 1.23 V
+        - 7.4 uW
+      * - fs
+        - 22.0 fF
+        - 0.53 V
+        - 7.0 uW
+      * - tl
+        - 12.2 fF
+        - 0.81 V
+        - 6.0 uW
+      * - xp, xn
+        - 12.1, 12.0 fF
+        - 0.51, 0.51 V
+        - 3.7, 3.7 uW
+      * - xs, xr, outp_low, outn_low, cut_mid
+        - 6.3 to 8.1 fF
+        - 0.47 to 0.79 V
+        - 2.0 to 3.2 uW each
+      * - d, db
+        - 12.6, 14.0 fF
+        - 0.13, 0.11 V
+        - 0.9 uW each
+
+   The attempts, each on ``signoff sim signoff/vanflash.toml conversion --corner tt``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Power at tt
+      * - first drawing
+        - 7.667 mW
+      * - second stage rows beside the latch rows (Layout, slow after extraction)
+        - 7.407 mW
+      * - and M18 and M19 at 5 um (Comparator, second-stage input pair narrowed)
+        - 7.274 mW
+      * - and slice clock buffers at 3 um by 1.5 um (Clock tree, smaller slice buffers, not kept)
+        - 6.998 mW
+
+   Two sizes were tried on development copies of the conversion deck (first 20 cycles)
+   and of the slice delay deck at ss_cold and 85 C, both on the second drawing with M18
+   and M19 at 6 um, and not kept. M22 at 8 um saved 0.12 mW and slowed the slice by
+   58 ps, and M13 at 5 um saved 0.10 mW and slowed it by 15 ps. A faster cut saved
+   nothing (Comparator, feedback current after the decision). What remains over the limit
+   lies in the first stage, whose feedback and reset took 177 uW of a slice on the first
+   drawing, and in the clock tree. The slices' clkb loads there include the kick
+   neutralisation's R1 and its four 1 um by 1 um capacitors on nd, which by the device
+   sizes and the 10 fF of nd wiring come to about 46 fF a slice at full swing, some
+   0.5 mW in all.
 
 First decision after a code change
    The slice delay bench changes the trim code in the same reset half as its first probe,
