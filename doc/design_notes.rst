@@ -142,10 +142,11 @@ Second-stage input pair narrowed
    both tail current and time. At 5 um the slice delay at ss_cold is 0.763 and 0.882 ns
    (-40 and 85 C) against 0.760 and 0.931 ns at 6 um on the same drawing (``signoff sim
    signoff/slice.toml slice_delay --corner ss_cold``), and the conversion bench reads
-   7.274 against 7.407 mW at tt. The gains at ss_cold are 5.43 and 4.16 V/V at slice 8 and
-   2.95 and 3.43 V/V at the worse outer slice (-40 and 85 C), against the 3 and 2.5 V/V of
-   the gain rows, and the noise is at most 0.974 mV rms (``signoff sim ... noise --corner
-   ss_cold``, schematic with the first drawing's wiring). At 4 um the gain rows were missed
+   7.274 against 7.407 mW at tt (``signoff sim ... conversion --corner tt``). The gains at
+   ss_cold are 5.43 and 4.16 V/V at slice 8 and 2.95 and 3.43 V/V at the worse outer slice
+   (-40 and 85 C), against the 3 and 2.5 V/V of the gain rows, and the noise is at most
+   0.974 mV rms (``signoff sim ... noise --corner ss_cold``, schematic with the first
+   drawing's wiring). At 4 um the gain rows were missed
    (Layout, slow after extraction). With two samples at ss_cold the trim range is 26.75 mV
    at least and the threshold error 1.375 mV at most (``signoff sim ... trim --corner
    ss_cold --samples 2``).
@@ -275,12 +276,12 @@ Wire loads in the tree's schematic
 Smaller slice buffers (not kept)
    Slice buffers of 3 um by 1.5 um took the conversion bench at tt from 7.274 to 6.998 mW,
    but the macro's delay at ss_cold and 85 C rose from 1.106 to 1.151 ns, and slice 1's
-   threshold at code 0 moved to 4.125 mV inside -280 mV, against 1.875 mV with the 5 um
-   buffers and the 2 mV of the outer threshold row (``signoff sim ... delay --corner
-   ss_cold``). The slower clkb edge moves the dummy kick through R1 against the quad's own
-   kick. The buffers stay at 5 um by 2.5 um. The tree draws 1.69 mA at tt (development
-   copy of the conversion deck, first 20 cycles), and by the device sizes most of it
-   charges the slices' own clk and clkb loads.
+   threshold at code 0 lay 4.125 mV from -280 mV, against 1.875 mV with the 5 um buffers
+   and the 2 mV of the outer threshold row (``signoff sim ... delay --corner ss_cold``).
+   The slower clkb edge most likely moves the dummy kick through R1 against the quad's own
+   kick, which was not traced further. The buffers stay at 5 um by 2.5 um. The tree draws
+   1.69 mA at tt (development copy of the conversion deck, first 20 cycles), and by the
+   device sizes most of it charges the slices' own clk and clkb loads.
 
 Ladder
 ------
@@ -925,9 +926,9 @@ Slow after extraction (open)
    at tt (-40 and 85 C) on that drawing, against the 0.85 ns row, and 0.994 and 1.298 ns at
    ss_cold (``signoff sim ... delay``, each corner).
 
-   The second drawing gives the second stage rows of its own directly below the latch
-   rows, with the first stage's rows below them and above the trim capacitors (the row
-   table above). The cut logic moved from the latch rows into the second stage rows, so
+   The second drawing gives the second stage its own rows directly below the latch rows,
+   with the first stage's rows below them and above the trim capacitors (the row table
+   above). The cut logic moved from the latch rows into the second stage rows, so
    outp, outn and cut no longer cross the first stage's rows, and the latch channels lost
    seven tracks. The slice grew from 102.4 to 115.3 um in height at the same width. The
    wiring changed as below (``signoff extract``, the second drawing with M18 and M19 at
@@ -975,7 +976,7 @@ Slow after extraction (open)
       * - Drawing
         - -40 C
         - 85 C
-      * - first drawing (code-15 copy of the bench, table above)
+      * - first drawing (code-15 copy of the bench)
         - 0.813 ns
         - 0.956 ns
       * - second drawing
@@ -1094,7 +1095,8 @@ Power after extraction (open)
         - 7.407 mW
       * - and M18 and M19 at 5 um (Comparator, second-stage input pair narrowed)
         - 7.274 mW
-      * - and slice clock buffers at 3 um by 1.5 um (Clock tree, smaller slice buffers, not kept)
+      * - and slice clock buffers at 3 um by 1.5 um (Clock tree, smaller slice buffers),
+          not kept
         - 6.998 mW
 
    Two sizes were tried on development copies of the conversion deck (first 20 cycles)
