@@ -986,9 +986,11 @@ Slow after extraction (open)
         - 0.763 ns
         - 0.882 ns
 
-   The macro's delay bench then reads 0.921 and 1.106 ns at ss_cold (-40 and 85 C,
-   ``signoff sim ... delay --corner ss_cold --at temp=...``). Both delay rows stay missed at
-   ss_cold, where the slice's schematic alone takes 0.617 ns at 85 C.
+   The macro's delay bench then reads 0.595 and 0.709 ns at tt and 0.921 and 1.106 ns at
+   ss_cold (-40 and 85 C, ``signoff sim ... delay``, at ss_cold one temperature a run), and
+   0.606 ns at 700 MHz at tt. Both delay rows stay missed at ss_cold, where the slice's
+   schematic alone takes 0.617 ns at 85 C, and the staircase bench still reads 15 wrong
+   codes there (``signoff sim ... staircase --corner ss_cold``).
 
 Power after extraction (open)
    The conversion bench at tt read 7.667 mW on the first drawing of the slice against the
