@@ -407,6 +407,146 @@ Whole quantizer against three slices (open)
    corner). The extracted slice's memory, the threshold after a 1 against after a 0, is
    0.4 to 0.5 mV at tt and 1.5 to 2.6 mV at ss_cold in the same runs.
 
+   The charge was then measured on the extracted slice alone (development charge deck, each
+   input through 100 ohm from a DC source, the input held 50 mV above and below the
+   threshold). The figures below are the charge drawn from each input over the evaluation
+   half cycle, which the reset half cycle returns. After the decision the losing side's drain
+   node (xp for a 1) follows its first-stage output to ground, so its two quad devices enter
+   triode and draw their channel charge, while the winning side's node stays near 0.5 V with
+   its devices saturated.
+
+   .. list-table:: Charge drawn over the evaluation half cycle, deciding 1 / deciding 0 (fC)
+      :header-rows: 1
+
+      * - Slice, corner
+        - inp
+        - inn
+        - refp
+        - refn
+        - Decision difference of inp - inn
+        - Decision difference of refp - refn
+      * - 8, tt
+        - +5.67 / -0.43
+        - -0.52 / +5.58
+        - -0.53 / +5.33
+        - +5.36 / -0.52
+        - +12.21
+        - -11.74
+      * - 15, tt
+        - +7.16 / -0.42
+        - -0.39 / +4.26
+        - -0.44 / +6.77
+        - +4.04 / -0.40
+        - +12.22
+        - -11.65
+      * - 8, ff_hot
+        - +6.96 / -0.73
+        - -0.83 / +6.86
+        - -0.84 / +6.59
+        - +6.62 / -0.83
+        - +15.38
+        - -14.88
+      * - 15, ff_hot
+        - +8.50 / -0.81
+        - -0.60 / +5.51
+        - -0.87 / +8.10
+        - +5.29 / -0.62
+        - +15.41
+        - -14.88
+
+   Each attempt below was judged in a development deck of the whole quantizer (extracted
+   slice in all fifteen places, macro netlist and bench sources as in the kickback bench) that
+   holds a copy of slice 15 beside it on its own ladder, mux and 100 ohm lines with 30 fF. Both
+   copies of slice 15 are bisected together to 0.25 mV, each probe after a decision of 0, and
+   the figure is the whole quantizer's threshold less the copy's. The devices were added to
+   the extracted netlist by hand, so none of them was drawn.
+
+   .. list-table:: Slice 15 in the whole quantizer against its copy (mV, development bisection deck)
+      :header-rows: 1
+
+      * - Comparator
+        - tt
+        - ss_cold
+        - ff_hot
+      * - drawn slice
+        - -0.25
+        - +1.50
+        - -3.25
+      * - a 1.2 um by 1 um neutralizing device for each quad device, on the opposite drain node
+        - not run
+        - -1.50
+        - -7.00
+      * - the same, with the dummies at 2.2 um and R1 halved
+        - +0.25
+        - +3.00
+        - -5.75
+      * - the same, with 5.5 fF from inp to xn and from inn to xp (ideal capacitors)
+        - not run
+        - +3.75
+        - -5.50
+      * - drain switches opened by cut, the dummies driven from their gate through an inverter
+        - not run
+        - -2.25
+        - -7.00
+      * - R1 at 1.2 um (about 0.7 kohm)
+        - not run
+        - not run
+        - -2.50
+      * - R1 at 2.4 um (about 1.4 kohm)
+        - not run
+        - not run
+        - -3.75
+      * - dummies split by side, each pair taken off by nand(clk, dip) or nand(clk, din)
+          through 1 kohm
+        - not run
+        - -2.75
+        - -2.50
+      * - dummies split by side, each pair taken off by its latch output through a nor
+          with clkb, an inverter and 0.5 kohm
+        - not run
+        - -2.25
+        - -3.75
+
+   The neutralizing devices (gate on the quad device's input, source and drain on the other
+   drain node) cut the decision difference of inp - inn over the evaluation half cycle from
+   12.2 to 0.4 and 1.0 fC at tt and from 15.4 to 0.6 and 0.75 fC at ff_hot (slices 8 and 15),
+   yet every whole-quantizer figure got worse. Their channels collapse when xp and xn rise at
+   the clock edge, so the edge releases their charge as well as the quad's, and with the
+   input 300 mV either side of the threshold the charge of inp - inn in the first 150 ps
+   moved by 4.8 fC against 0.55 fC without them (charge deck, tt). That charge follows the gate level, so on the
+   shared lines it adds over all fifteen slices. Dummies grown to take it back cancel the edge
+   but leave about a third of a quad device's channel charge times vinp - vinn drawn at each
+   decision and returned at reset, and the added capacitance slowed the lines' decay after
+   reset from about 200 to 250 ps, so about 1.3 mV of the reset kick was still on slice 15's
+   input at the next rising edge, as before. At ff_hot the outer slices decide within about
+   250 ps of the edge, so this residual and the edge kick set their threshold, and the
+   decision kick of the other slices comes mostly after it. The cross capacitors, sized so
+   that the level-dependent charge cancels over the fifteen decisions of a thermometer code,
+   removed the residual at the next edge (-0.1 mV) but not the kick in the first 300 ps. Opening
+   the drain switches when cut rises leaves nothing to return at reset, but cut rises 0.6 to
+   0.8 ns after the edge at ff_hot with 50 mV of overdrive, and the inverter delayed the
+   dummies enough to put slice 15's input 12 mV above its copy's about 200 ps after the edge.
+   R1 moves the edge balance by 0.5 to 0.75 mV per 0.5 um at ff_hot, which is not enough to
+   close the row and would move the other corners. Splitting the dummies, so that the pair on
+   the losing side turns off as its drain node falls, leaves nothing to return at reset
+   either, but a nand on dip trips either late (with a weak pmos) or during integration
+   (with a strong one), and the latch output comes 100 to 150 ps after the drain node at
+   50 mV of overdrive. The two halves then no longer switch together, and the copy's own
+   threshold moved by 3.75 to 5.5 mV.
+
+   The kickback bench confirms the direction on the schematic at ff_hot: without the
+   neutralizing devices it reads a shift of 3.437 mV, a normal-mode error of 4.312 mV and an
+   outer error of 0.875 mV, and with them 15.75, 18.25 and 2.5 mV (``signoff sim ... kickback
+   --corner ff_hot --schematic``, 20.7 and 20.3 minutes of CPU). None of these attempts was
+   drawn, and the comparator is unchanged.
+
+   The rows need input devices whose state changes only at the clock edges, where the dummies
+   cancel it. That means opening the losing side's drain switch and holding its node up until
+   reset, which costs the quad's current for the rest of the cycle against a power row that
+   is already missed, or
+   isolating the comparator inputs from the shared lines (a sampling mux or a preamplifier),
+   which changes the architecture and needs its review.
+
 The estimated well loads of the mux now sit in the level above (``spice/vanflash.spice``
 and the trim bench): 5 fF on each line and 12 fF on each tap for every mux.
 
