@@ -31,8 +31,8 @@ xdummy_p dummy high dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdummy_n dummy low dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdummy_tp dummy high dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdummy_tn dummy low dummy 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-xwire_clk clk 0 cparasitic C=17.2f
-xwire_clkb clkb 0 cparasitic C=16.6f
+xwire_clk clk 0 cparasitic C=9.3f
+xwire_clkb clkb 0 cparasitic C=20.0f
 xboost_p boost_in clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xboost_n boost_in clk 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 vdrain_p drain_p 0 0.6

@@ -34,22 +34,22 @@ xmux vinp vinn tapp tapn normal clk inp inn refp refn vdd 0 trim_mux
 xcomparator inp inn refp refn clk clkb dip din outp outn vdd 0 comparator
 xtrim dip din code code code code code normal vdd 0 trim_array
 xlatch outp outn d db vdd 0 sr_latch
-xwire_dip dip 0 cparasitic C=22.6f
-xwire_din din 0 cparasitic C=22.5f
-xwire_outp outp 0 cparasitic C=19.5f
-xwire_outn outn 0 cparasitic C=19.5f
+xwire_dip dip 0 cparasitic C=20.3f
+xwire_din din 0 cparasitic C=20.4f
+xwire_outp outp 0 cparasitic C=15.2f
+xwire_outn outn 0 cparasitic C=14.6f
 xwire_inp inp 0 cparasitic C=6.9f
 xwire_inn inn 0 cparasitic C=7.9f
 xwire_refp refp 0 cparasitic C=7.4f
 xwire_refn refn 0 cparasitic C=7.8f
-xwire_clk clk 0 cparasitic C=17.2f
-xwire_clkb clkb 0 cparasitic C=16.6f
+xwire_clk clk 0 cparasitic C=9.3f
+xwire_clkb clkb 0 cparasitic C=20.0f
 xtest_p test_p dip cparasitic C=0.2f
 xtest_n test_n din cparasitic C=0.2f
 xload_d 0 d 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xload_db 0 db 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xwire_d d 0 cparasitic C=27.6f
-xwire_db db 0 cparasitic C=29f
+xwire_d d 0 cparasitic C=26.9f
+xwire_db db 0 cparasitic C=28.7f
 .ends clocked
 vinp1 inp1 0 0.56
 vinn1 inn1 0 0.84
@@ -87,8 +87,8 @@ xwell_vinn vinn 0 cparasitic C=5f
 xmux vinp vinn tapp tapn normal 0 inp inn refp refn vdd 0 trim_mux
 xcomparator inp inn refp refn 0 vdd dip din outp outn vdd 0 comparator
 xtrim dip din code code code code code normal vdd 0 trim_array
-xwire_dip dip 0 cparasitic C=22.6f
-xwire_din din 0 cparasitic C=22.5f
+xwire_dip dip 0 cparasitic C=20.3f
+xwire_din din 0 cparasitic C=20.4f
 .ends reset
 vhigh high 0 {vdd}
 vhold hold 0 0.85
