@@ -235,17 +235,18 @@ while searching gt 0
 end
 let threshold = (low + high) / 2
 
-* gain probes 1 mV either side of each threshold, each after a decision of its own sign, then
-* a test charge of either sign on dip and din with the inputs at the threshold
+* gain probes 1 mV either side of each threshold, then a test charge of either sign on dip
+* and din with the inputs at the threshold. Each probe follows a preset 20 mV below, since
+* after a decision of its own sign the comparator's memory would count in the gain.
 let inputs = vector(8) * 0
-let inputs[0] = 1m
+let inputs[0] = -20m
 let inputs[1] = 1m
-let inputs[2] = -1m
+let inputs[2] = -20m
 let inputs[3] = -1m
+let inputs[4] = -20m
+let inputs[6] = -20m
 let charges = vector(8) * 0
-let charges[4] = 0.25
 let charges[5] = 0.25
-let charges[6] = -0.25
 let charges[7] = -0.25
 let step = 0
 while step lt 8
@@ -287,7 +288,7 @@ wrdata waves.txt v(clock_source) v(xclocked1.clk) v(xclocked1.dip) v(xclocked1.d
 * supply to take-over, when the first of outp and outn reaches a quarter of the supply
 let half = supply / 2
 let quarter = supply / 4
-let from = 1.025n + (pause_index - 5) * period - 0.3n
+let from = 1.025n + (pause_index - 4) * period - 0.3n
 meas tran start8 when v(xclocked8.clk)=$&half rise=1 td=$&from
 meas tran take_p8 when v(xclocked8.outp)=$&quarter rise=1 td=$&from
 meas tran take_n8 when v(xclocked8.outn)=$&quarter rise=1 td=$&from

@@ -74,7 +74,7 @@ puts "note: an estimate from .noise at held operating points, since ngspice has 
 set worst {}
 foreach slice {1 8 15} {
     if {[catch {
-        # the second probe of each sign follows a decision of its own sign
+        # the second and fourth gain probes, each after a preset decision of 0
         set levels {}
         foreach index {1 3} {
             lassign [lindex $gain_probes $index] - start input
