@@ -19,8 +19,8 @@ set devices {
     c_m15   {pmos 3.0  0.2  1  {outn tl}             outp}
     c_m16   {nmos 1.0  0.13 1  {outp vss}            outn}
     c_m17   {nmos 1.0  0.13 1  {outn vss}            outp}
-    c_m18   {nmos 3.0  0.3  2  {vss outp vss}       dip}
-    c_m19   {nmos 3.0  0.3  2  {vss outn vss}       din}
+    c_m18   {nmos 2.5  0.3  2  {vss outp vss}       dip}
+    c_m19   {nmos 2.5  0.3  2  {vss outn vss}       din}
     c_m20   {pmos 6.0  0.13 2  {fs dip fs}          din}
     c_m21   {pmos 6.0  0.13 2  {fs din fs}          dip}
     c_m22a  {pmos 4.0  0.13 2  {vdd fs vdd}         cut}

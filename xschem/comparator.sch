@@ -192,13 +192,13 @@ C {lab_pin.sym} 2680 -200 0 0 {name=l128 lab=outp}
 C {lab_pin.sym} 2720 -170 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 2720 -200 0 0 {name=l130 lab=vss}
 T {as m16} 2840 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=M18 l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=M18 l=0.3u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -130 0 0 {name=l131 lab=outp}
 C {lab_pin.sym} 2680 -100 0 0 {name=l132 lab=dip}
 C {lab_pin.sym} 2720 -70 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 2720 -100 0 0 {name=l134 lab=vss}
-T {holds outp low against the tail until dip and din have fallen far, so the feedback has time to regenerate} 2840 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=M19 l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds outp low against the tail until dip and din have fallen far, so the feedback has time to regenerate; 4 um hands over too early, 6 um draws more tail current} 2840 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=M19 l=0.3u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 0 {name=l135 lab=outn}
 C {lab_pin.sym} 2680 0 0 0 {name=l136 lab=din}
 C {lab_pin.sym} 2720 30 0 0 {name=l137 lab=vss}
