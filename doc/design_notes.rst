@@ -684,6 +684,18 @@ Bisection cost
    instead of 2.5 mV, which takes the same four probes and spares the widening that drifts
    of 3 to 4 mV needed. The delay, slice delay and noise benches use the same search.
 
+Memory in the gain probes
+   The noise bench took its gain from a probe 1 mV above the threshold after a decision of
+   1 and one 1 mV below after a decision of 0, so the comparator's memory, the threshold
+   after a 1 less that after a 0, counted against the 2 mV between them. On the second
+   drawing at ss_cold and 85 C, where that memory is 1.25 to 2.5 mV, the bench read a gain
+   of 2.689 V/V at slice 8 against a test-charge gain of 3.538 V/V, and with M18 and M19 at
+   6 um it read a negative gain and stopped (``signoff sim ... noise --corner ss_cold``).
+   Each gain and charge probe now follows a preset 20 mV below the threshold, and the bench
+   reads 3.78 and 3.825 V/V at slice 8 (85 and -40 C) and 3.127 V/V at the worse outer
+   slice, with M18 and M19 at 5 um. The earlier gain figures at ss_cold, in these notes and
+   in the first crossed-corner table, carry the memory.
+
 Tolerances do not buy iterations
    On 40 ns of the trim bench's thresholds deck (tt, sample 1, by hand), ngspice took 808
    time points and 3429 iterations at the bench's settings, 705 and 3477 with trtol 15,
@@ -1588,3 +1600,153 @@ three times its time at the other crossings, and no run failed to finish.
      - 9.0
      - 9.5
      - 8.8
+
+On the first drawing of the slice
+   The crossings were run again once the first drawing of the slice stood extracted in all
+   fifteen places, before its second stage moved beside the latch, with the same commands
+   in two streams side by side. The gain figures in this table come from gain probes that
+   each followed a decision of their own sign, before the noise bench took every probe
+   after a preset (see the noise bench's note on memory in the gain).
+
+   .. list-table:: Figures on the drawn slice, from ``signoff sim corners/crossed.toml BENCH --corner NAME -j 1``
+      :header-rows: 1
+   
+      * - Row (bench)
+        - Limit
+        - ss_hot
+        - ss_cold_high
+        - ff_cold_low
+        - ff_hot_low
+        - ff_hot_wcs
+        - ss_cold_bcs
+      * - ladder_span (ladder)
+        - at most 0.5 mV
+        - 0.4317918
+        - 0.3959365
+        - 0.4974872
+        - 0.4686514
+        - 0.4317918
+        - 0.4974872
+      * - noise (noise)
+        - at most 1.5 mV rms
+        - 0.9611 at 85 C
+        - 0.7861 at 85 C
+        - 1.1349 at 85 C
+        - 1.1349 at 85 C
+        - 0.889 at 85 C
+        - 1.0163 at 85 C
+      * - gain_centre (noise)
+        - at least 3 V/V
+        - 5.117 at 85 C
+        - 17.268 at -40 C
+        - 15.223 at -40 C
+        - 15.223 at -40 C
+        - 115.566 at -40 C
+        - 4.644 at 85 C
+      * - gain_outer (noise)
+        - at least 2.5 V/V
+        - 3.652 at 85 C
+        - 20.802 at -40 C
+        - 11.04 at -40 C
+        - 11.04 at -40 C
+        - 87.92 at -40 C
+        - 3.381 at 85 C
+      * - delay (delay)
+        - at most 0.85 ns
+        - 1.2976 at 85 C, missed
+        - 0.8442 at 85 C
+        - 0.7434 at 85 C
+        - 0.7434 at 85 C
+        - 0.6596 at 85 C
+        - 1.3383 at 85 C, missed
+      * - delay_hold (delay)
+        - 0 cycles
+        - 0 at -40 C
+        - 0 at -40 C
+        - 0 at -40 C
+        - 0 at -40 C
+        - 0 at -40 C
+        - 0 at -40 C
+      * - threshold_outer (delay)
+        - at most 2 mV
+        - 1.875 at -40 C
+        - 1.375 at 85 C
+        - 1.875 at -40 C
+        - 1.875 at -40 C
+        - 1.375 at -40 C
+        - 1.875 at -40 C
+      * - conversion (conversion)
+        - 0 codes
+        - 55, missed
+        - 0
+        - 0
+        - 0
+        - 0
+        - 55, missed
+      * - input_settling (conversion)
+        - at most 1 mV
+        - 2.097, missed
+        - 0.808
+        - 1.066, missed
+        - 1.236, missed
+        - 1.05, missed
+        - 1.99, missed
+      * - power (conversion)
+        - at most 6.5 mW (tt)
+        - 5.6511
+        - 8.6915, missed
+        - 6.9266, missed
+        - 6.768, missed
+        - 10.1318, missed
+        - 5.7838
+      * - threshold_error (trim)
+        - at most 4 mV
+        - 1.125
+        - 1.125
+        - 2.437
+        - 2.437
+        - 1.875
+        - 2.125
+      * - drift (trim)
+        - at most 7 mV
+        - 3.281
+        - 3.281
+        - 3.906
+        - 3.906
+        - 4.219
+        - 3.281
+      * - trim_range (trim)
+        - at least 20 mV
+        - 34.75
+        - 27.5
+        - 41.75
+        - 49.75
+        - 50.25
+        - 23.75
+      * - trim_cover (trim)
+        - at least 0 mV
+        - 28.375
+        - 23.625
+        - 33.125
+        - 36.625
+        - 41.875
+        - 21.875
+      * - gate_boost (trim)
+        - at most 1.65 V
+        - 1.5993
+        - 1.5993
+        - 1.598
+        - 1.598
+        - 1.5996
+        - 1.5989
+
+   The slow models at 1.08 V and 85 C decide late on the drawn slice (the delay row at
+   ss_cold and 85 C), so ss_hot and ss_cold_bcs read 55 wrong codes in the conversion bench
+   and 1.298 and 1.338 ns in the delay bench. Input settling is missed at five crossings,
+   worst at ss_hot (2.097 mV), from the kick that the drawn slice's longer lines carry. The
+   power row, which the specification states at typical, reads 6.77 to 10.13 mW at the
+   crossings with the fast models or 1.32 V. The widened trim unit reaches 27.5 mV at
+   ss_cold_high, where the earlier unit missed. The offset sigma rows, on two samples,
+   miss at every crossing as at the locked corners. The centre noise goal of 0.8 mV rms is
+   missed at ss_hot, ff_hot_low and ff_hot_wcs (at most 1.053 mV), and the 700 MHz goal is
+   measured at tt alone. Every other row is met.
