@@ -157,11 +157,11 @@ foreach clock_period 2n 1.4286n
     stop when time > $&pause
     resume
 
-    * bisection of the three slices together, to 0.5 mV at code zero for its threshold
+    * bisection of the three slices together, to 0.25 mV at code zero for its threshold
     * error; the full codes start from a wider window since their step is known only roughly,
     * and 2 mV there moves the 10 mV overdrive by 1 mV at most
     let half_window = 8m
-    let resolution = 0.5m
+    let resolution = 0.25m
     option reltol=1e-4
     if code ne 0
       let half_window = 12m

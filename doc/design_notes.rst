@@ -696,6 +696,19 @@ Memory in the gain probes
    slice, with M18 and M19 at 5 um. The earlier gain figures at ss_cold, in these notes and
    in the first crossed-corner table, carry the memory.
 
+Outer thresholds on the second drawing (open)
+   With the second drawing in all fifteen places and the delay bench's clock loads taken
+   from its extraction (clk 9.3 fF, clkb 20.0 fF), slices 1 and 15 at code 0 sit 2.125 and
+   2.375 mV from +-280 mV at ff_hot (-40 and 85 C), against 1.625 mV at tt and 1.875 mV at
+   ss_cold and the 2 mV of the row (``signoff sim ... delay``, each corner). The first
+   drawing read 1.875 mV at ff_hot in the CI run of 20 December. The delay bench bisected the
+   code-0 thresholds to 0.5 mV, and the two figures 0.25 mV either side of the limit were
+   one step apart, so it now bisects them to 0.25 mV, one probe more. The second drawing's
+   clkb is the slower edge, and the smaller clock buffers, which slowed it further, moved
+   slice 1 to 4.125 mV (see the clock tree's note), so the kick dummies' drive through R1,
+   which sets how their kick meets the quad's at the clock edge, is the next attempt. The
+   row stands in the open items.
+
 Tolerances do not buy iterations
    On 40 ns of the trim bench's thresholds deck (tt, sample 1, by hand), ngspice took 808
    time points and 3429 iterations at the bench's settings, 705 and 3477 with trtol 15,
