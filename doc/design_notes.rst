@@ -696,6 +696,18 @@ Memory in the gain probes
    slice, with M18 and M19 at 5 um. The earlier gain figures at ss_cold, in these notes and
    in the first crossed-corner table, carry the memory.
 
+Offsets and drift on the second drawing (open)
+   On the second drawing, with M18 and M19 at 5 um, the trim bench reads an untrimmed sigma
+   of 7.96, 9.13 and 9.08 mV at tt, 7.11, 8.17 and 7.71 mV at ss_cold and 10.36, 11.89 and
+   11.41 mV at ff_hot (slices 1, 8 and 15, 20 samples), against 8.11, 6.18 and 5.89 mV at
+   tt on the first drawing, and sample 11 drifts 7.656 mV at tt and ff_hot against the
+   7 mV of the drift row (``.ci/run`` on a clean clone, 21 December). The two samples run at
+   ss_cold before the change was kept did not show it. Which of the moved rows and the
+   narrower M18 and M19 raised the offsets was not traced. M18 feeds its own mismatch into
+   the decision and hands over sooner, so less first-stage gain stands in front of the
+   latch, which makes it the first suspect, and M18 and M19 back at 6 um is the next
+   attempt. Both rows stand in the open items.
+
 Outer thresholds on the second drawing (open)
    With the second drawing in all fifteen places and the delay bench's clock loads taken
    from its extraction (clk 9.3 fF, clkb 20.0 fF), slices 1 and 15 at code 0 sit 2.125 and
