@@ -35,37 +35,38 @@ extracted netlist in all fifteen places, with the macro's wires, wells and clock
 estimated loads in `spice/vanflash.spice`. The noise bench holds dip and din by sources, so it
 simulates the comparator, trim array and latch schematics with the drawn slice's extracted
 wiring per net lumped to ground. CI means `signoff run` in a CI run on a clean clone on
-20 December 2026 (`.ci/run`). That run ended in SIGNOFF OPEN for the slice and SIGNOFF FAIL
-for the macro, because the power row and a stale pending row were not yet listed right; the
-pending list was then corrected, and no whole run has been made since. Rows not met stand in
-`signoff/pending` with their attempts, and the design notes hold the causes.
+21 December 2026 (`.ci/run`), on the second drawing of the slice. That run ended in SIGNOFF
+OPEN for the slice and SIGNOFF FAIL for the macro, because the drift row, missed by one
+sample, was not yet listed. It was then listed, and a second clean-clone run was made on
+that commit (see the end of this section). Rows not met stand in `signoff/pending` with
+their attempts, and the design notes hold the causes.
 
 | Row | Limit | Worst figure | View | Run | Status |
 |---|---|---|---|---|---|
-| Clock pin to code at 10 mV, 500 MHz | at most 0.85 ns | 1.2976 ns (ss_cold, 85 C) | extracted | CI | open, met at tt (0.772 ns) and ff_hot (0.656 ns) |
+| Clock pin to code at 10 mV, 500 MHz | at most 0.85 ns | 1.1133 ns (ss_cold, 85 C) | extracted | CI | open, met at tt (0.7082 ns) and ff_hot (0.5981 ns) |
 | Hold of the latched code | 0 cycles | 0 cycles (every corner) | extracted | CI | met |
-| Input-referred noise (estimate from .noise) | at most 1.5 mV rms | 0.9611 mV rms (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
-| First-stage gain at take-over, slice 8 | at least 3 V/V | 5.117 V/V (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
-| First-stage gain at take-over, slices 1 and 15 | at least 2.5 V/V | 3.652 V/V (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
-| Threshold error after trim, 20 samples | at most 4 mV | 2.688 mV (ff_hot, sample 12) | extracted | CI | met |
-| Drift, 20 samples | at most 7 mV | 5.156 mV (ff_hot, sample 15) | extracted | CI | met |
-| Trim range, 20 samples | at least 20 mV | 22.75 mV (ss_cold, sample 6) | extracted | CI | met |
-| Trim cover, 20 samples | at least 0 mV | 15.5 mV (ss_cold, sample 20) | extracted | CI | met |
-| Untrimmed offset sigma, slice 8, 20 samples | at most 5 mV | 8.442131 mV (ff_hot, sigma of 20 samples) | extracted | CI | open |
-| Untrimmed offset sigma, slice 1 | at most 5 mV | 9.968701 mV (ff_hot, sigma of 20 samples) | extracted | CI | open |
-| Untrimmed offset sigma, slice 15 | at most 5 mV | 7.368262 mV (ff_hot, sigma of 20 samples) | extracted | CI | open |
+| Input-referred noise (estimate from .noise) | at most 1.5 mV rms | 1.0272 mV rms (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
+| First-stage gain at take-over, slice 8 | at least 3 V/V | 3.78 V/V (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
+| First-stage gain at take-over, slices 1 and 15 | at least 2.5 V/V | 3.127 V/V (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
+| Threshold error after trim, 20 samples | at most 4 mV | 2.625 mV (ss_cold, sample 16) | extracted | CI | met |
+| Drift, 20 samples | at most 7 mV | 7.656 mV (tt and ff_hot, sample 11) | extracted | CI | open, met at ss_cold (6.344 mV) |
+| Trim range, 20 samples | at least 20 mV | 26.5 mV (ss_cold, sample 2) | extracted | CI | met |
+| Trim cover, 20 samples | at least 0 mV | 15.25 mV (ss_cold, sample 4) | extracted | CI | met |
+| Untrimmed offset sigma, slice 8, 20 samples | at most 5 mV | 11.89 mV (ff_hot) | extracted | CI | open |
+| Untrimmed offset sigma, slice 1 | at most 5 mV | 10.36 mV (ff_hot) | extracted | CI | open |
+| Untrimmed offset sigma, slice 15 | at most 5 mV | 11.41 mV (ff_hot) | extracted | CI | open |
 | Staircase, wrong codes | 0 | 15 codes (ss_cold) | extracted | CI | open, met at tt and ff_hot |
 | Conversion, wrong codes | 0 | 0 codes (tt) | extracted | CI | met |
-| Power at 500 MS/s | at most 6.5 mW | 7.6673 mW (tt) | extracted | CI | open (5.60 mW on the schematic) |
-| Input error at a rising edge (design review R4) | at most 1 mV | 2.197 mV (ss_cold) | extracted | CI | open, 1.088 mV at tt |
-| Normal-mode shift against the three-slice bench (R3) | at most 1 mV | 3.562 mV (ff_hot) | extracted | CI | open |
-| Normal-mode threshold error after trim (R3) | at most 1 mV | 5.437 mV (ff_hot) | extracted | CI | open |
-| Outer thresholds at code 0 against +-280 mV (V8) | at most 2 mV | 2.281 mV (ss_cold) | extracted | CI | open |
-| Outer thresholds in the delay bench (V8) | at most 2 mV | 1.875 mV (ss_cold, -40 C) | extracted | CI | met |
-| Gate boost, three slices and whole quantizer | at most 1.65 V | 1.6015 V (ss_cold, sample 18) | extracted | CI | met |
-| Ladder span error (R1) | at most 0.5 mV | 0.4686514 mV (ff_hot) | schematic (ladder alone) | CI | met |
-| Noise at the centre slice (stretch) | at most 0.8 mV rms | 0.7377 mV rms (tt) | schematic with extracted wiring | CI | met |
-| Clock pin to code at 700 MHz (stretch) | at most 0.55 ns | 0.6711 ns (tt) | extracted | CI | missed |
+| Power at 500 MS/s | at most 6.5 mW | 7.2737 mW (tt) | extracted | CI | open (7.667 mW on the first drawing) |
+| Input error at a rising edge (design review R4) | at most 1 mV | 2.154 mV (ss_cold) | extracted | CI | open, 1.058 mV at tt |
+| Normal-mode shift against the three-slice bench (R3) | at most 1 mV | 4.5 mV (ff_hot) | extracted | CI | open |
+| Normal-mode threshold error after trim (R3) | at most 1 mV | 7.0 mV (ff_hot) | extracted | CI | open |
+| Outer thresholds at code 0 against +-280 mV (V8) | at most 2 mV | 2.5 mV (ff_hot) | extracted | CI | open |
+| Outer thresholds in the delay bench (V8) | at most 2 mV | 2.375 mV (ff_hot, 85 C) | extracted | CI | open, met at tt (1.625 mV) and ss_cold (1.875 mV) |
+| Gate boost, three slices and whole quantizer | at most 1.65 V | 1.6065 V (ff_hot, staircase) | extracted | CI | met |
+| Ladder span error (R1) | at most 0.5 mV | 0.4687 mV (ff_hot) | schematic (ladder alone) | CI | met |
+| Noise at the centre slice (stretch) | at most 0.8 mV rms | 0.8174 mV rms (tt) | schematic with extracted wiring | CI | missed |
+| Clock pin to code at 700 MHz (stretch) | at most 0.55 ns | 0.6063 ns (tt) | extracted | CI | missed |
 
 The model, its agreement row and DNL, the logic bench, the reset test and the flow rows are
 not built yet, and stand in `signoff/pending` with the trim readout and two planted faults.
@@ -74,11 +75,11 @@ The drawn slice (`signoff/slice.toml`, CI run above):
 
 | Item | Figure |
 |---|---|
-| size | 27.5 um by 102.4 um (2817 um2) |
+| size | 27.5 um by 115.3 um (3156 um2) |
 | DRC, LVS | 0 errors; match, 97 devices and 16 ports |
-| extracted wiring | 525 fF in all; dip and din 22.6 and 22.5 fF, outp and outn 19.5 fF, clk and clkb 17.2 and 16.6 fF |
-| slice delay from clk at 10 mV, limit 0.65 ns | 0.641 ns at tt, 0.559 ns at ff_hot, 0.956 ns at ss_cold and 85 C (open) |
-| planted faults | a quad finger on the wrong drain fails LVS (caught); the latch tail at a tenth moves the delay row to 2 ns, not counted while the row is open |
+| extracted wiring | 515 fF in all; dip and din 20.3 and 20.4 fF, outp and outn 15.2 and 14.6 fF, clk and clkb 9.3 and 20.0 fF |
+| slice delay from clk at 10 mV, limit 0.65 ns | 0.578 ns at tt, 0.5014 ns at ff_hot, 0.8861 ns at ss_cold and 85 C (open) |
+| planted faults | a quad finger on the wrong drain fails LVS (caught); the latch tail at a tenth moves the delay row to 1.057 ns at ss_cold and 85 C, four of six figures over the limit against two without it, not counted while the row is open |
 
 ![slice layout](doc/slice_layout.png)
 
@@ -116,23 +117,30 @@ each, and the Makefile checks the order of the generated port list.
 
 ## CI cost
 
-The whole `.ci/run` on a clean clone on this machine (8 cores) took 84 minutes and
-519 core-minutes (user and system time of the run), against the 200 core-minute budget,
-so the cost stands in `signoff/pending`. The CPU time of the costly benches was taken with
-`time` around `signoff sim signoff/vanflash.toml BENCH --corner C` on the extracted slice,
-with up to ten simulations sharing the eight cores:
+The whole `.ci/run` on a clean clone on this machine (8 cores) on 21 December 2026 took
+73 minutes and 450 core-minutes (user and system time of the run), against the 200
+core-minute budget, so the cost stands in `signoff/pending`. The run before the bisection
+change took 519 core-minutes. The table gives each bench's time from its run folders (the
+time from a run's first file to its last, one core each, eight runs sharing the cores; the
+last ten minutes shared the machine with a second CI run):
 
-| Bench | Runs at tt, ss_cold, ff_hot | Core-minutes a run | Core-minutes a CI run |
+| Bench | Runs at tt, ss_cold, ff_hot | Minutes a run | Minutes a CI run |
 |---|---|---|---|
-| trim | 20, 20, 20 | 5.1 at ss_cold and at ff_hot | about 310 |
-| kickback | 1, 1, 1 | 27.7 at tt, 26.6 at ss_cold | about 80 |
-| delay | 3, 2, 2 | 3.5 at tt, on the drawing before the trim capacitors were widened | about 25 |
-| staircase, conversion, noise, ladder | 3, 2, 7, 3 | not timed one by one | about 50 |
-| slice configuration with its two faults | | | about 17 |
+| trim | 20, 20, 20 | about 5 | 301 |
+| kickback | 1, 1, 1 | 23 to 26 | 74 |
+| staircase | 1, 1, 1 | about 8 | 24 |
+| delay | 3, 2, 2 | about 3 | 21 |
+| conversion | 1, 1, 0 | about 9.5 | 19 |
+| noise | 3, 2, 2 | under 1 | 5.5 |
+| ladder | 1, 1, 1 | under 0.1 | 0 |
+| slice configuration, its bench and two faults | | | about 17 |
 
 The trim bench holds slices 1, 8 and 15 with the whole ladder, runs the trim search through
-the cosimulated logic (about 2 minutes a sample, since the event-driven elements double the
-time points) and then bisects each slice's threshold at its found code, at code zero, at both
-full codes and at the four supply and temperature ends (about 3.5 minutes). Bisections that
-confirm a window's edges only when a result lands on one would save about a fifth of the
-second part. Neither the samples nor the corners can be cut, since the locked rows name them.
+the cosimulated logic (about a minute and a half a sample at tt, since the event-driven
+elements double the time points) and then bisects each slice's threshold at its found code,
+at code zero, at both full codes and at the four supply and temperature ends. A bisection
+now probes the ends of its window only when it closes on one, which took a tt sample from
+129 to 102 cycles. The time goes into device evaluation, about 6 ms a Newton iteration for
+the three extracted slices, and looser tolerances traded time points for iterations without
+a saving (design notes, Benches). Neither the samples nor the corners can be cut, since the
+locked rows name them.
