@@ -83,6 +83,9 @@ The drawn slice (`signoff/slice.toml`, CI run above):
 
 ![slice layout](doc/slice_layout.png)
 
+The second clean-clone run on the commit that listed the drift row had not finished when
+this section was written.
+
 ## Getting started
 
 On a machine with the tools below:
