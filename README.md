@@ -83,8 +83,8 @@ The drawn slice (`signoff/slice.toml`, CI run above):
 
 ![slice layout](doc/slice_layout.png)
 
-The second clean-clone run on the commit that listed the drift row had not finished when
-this section was written.
+The second clean-clone run, on the commit that listed the drift row, ended in SIGNOFF OPEN
+for both the slice and the macro, in 67 minutes and 417 core-minutes.
 
 ## Getting started
 
