@@ -100,3 +100,13 @@ build/gds/slice.gds: build/gds/slice_magic.gds layout/extblock.py
 # the plot in the design notes
 layout-plot: build/gds/slice.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/slice_layout.png 400
+
+# the datasheet's plots from a build folder's bench runs; the delay plot needs the model bench
+# at tt, ss_cold and ff_hot, so PLOTS="offset staircase" leaves it out until those runs exist
+DATASHEET_BUILD ?= build/signoff/vanflash/spec
+PLOTS ?= offset staircase delay
+
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl $(DATASHEET_BUILD) doc $(PLOTS)
