@@ -260,6 +260,9 @@ proc datasheet::staircase {run_folder} {
     if {[llength $cycles] == 0} {
         error "[file join $run_folder codes.txt] ends before the first reading"
     }
+    if {$cycle == 10000} {
+        error "[file join $run_folder codes.txt] runs beyond 10000 clock cycles"
+    }
     return $cycles
 }
 
