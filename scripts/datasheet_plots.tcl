@@ -20,7 +20,7 @@ namespace eval datasheet {
 
 # bench outputs
 
-# "name = value" lines and "note:" lines; anything else is an error
+# figure and note lines only
 proc datasheet::read_figures {path} {
     if {![file readable $path]} {
         error "no bench output at $path"
@@ -65,7 +65,7 @@ proc datasheet::ideal_mv {k} {
     expr {($k - 8) * 40.0}
 }
 
-# sample folders of one corner, in sample order; a gap in the numbers is an error
+# samples in order, without gaps
 proc datasheet::sample_folders {bench_folder corner} {
     set numbers {}
     foreach folder [glob -nocomplain -types d -directory $bench_folder ${corner}_sample_*] {
@@ -88,7 +88,7 @@ proc datasheet::sample_folders {bench_folder corner} {
     return $folders
 }
 
-# slice k -> {before after} lists over the samples, in mV from the ideal threshold
+# offsets from the ideal threshold
 proc datasheet::trim_offsets {bench_folder corner} {
     variable held
     set offsets [dict create]
@@ -108,7 +108,6 @@ proc datasheet::trim_offsets {bench_folder corner} {
     return $offsets
 }
 
-# mean, sample sigma and the value of largest magnitude
 proc datasheet::statistics {values} {
     set count [llength $values]
     if {$count < 2} {
@@ -130,7 +129,7 @@ proc datasheet::statistics {values} {
     dict create mean $mean sigma [expr {sqrt($squares / ($count - 1))}] worst $worst
 }
 
-# the staircase deck's own lines give the supply, the table's columns and the clock
+# staircase deck
 
 proc datasheet::read_deck {path} {
     if {![file readable $path]} {
@@ -166,7 +165,7 @@ proc datasheet::deck_columns {text path} {
     return $columns
 }
 
-# mid-rise of the first clock edge and the period, from the clock source's pulse
+# first mid-rise and period
 proc datasheet::deck_clock {text path} {
     if {![regexp -line {^vclock\s+\S+\s+\S+\s+pulse\(([^)]*)\)} $text -> arguments]} {
         error "$path has no vclock pulse"
@@ -197,7 +196,7 @@ proc datasheet::spice_number {word path} {
     expr {$mantissa * $scale}
 }
 
-# the code of one reading: the count of ones, or x for a bit between levels or a bubble
+# a bit between levels or a bubble reads as x
 proc datasheet::read_code {d db vdd} {
     set bits {}
     foreach high $d low $db {
@@ -214,8 +213,7 @@ proc datasheet::read_code {d db vdd} {
     return $code
 }
 
-# for each clock cycle: the edge (ns), the input at slice 8 there (mV) and the code read
-# 0.85 ns later
+# edge, input and code of each cycle
 proc datasheet::staircase {run_folder} {
     variable read_delay
     set deck_path [file join $run_folder run.sp]
@@ -270,7 +268,7 @@ proc datasheet::code_centre_mv {code} {
     expr {($code - 7.5) * 40.0}
 }
 
-# slice k -> list of {overdrive_mv delay_ns}, from "delay_k_<overdrive>mv_ns = value" lines
+# delay table by slice
 proc datasheet::delay_table {path} {
     variable held
     variable overdrives
@@ -303,7 +301,7 @@ proc datasheet::delay_table {path} {
 
 # axes
 
-# a range that holds low and high, with a tick step of 1, 2 or 5 times a power of ten
+# ticks at 1, 2 or 5 a decade
 proc datasheet::nice_axis {low high {ticks 6}} {
     if {![string is double -strict $low] || ![string is double -strict $high] || $high < $low} {
         error "no axis from $low to $high"
@@ -333,7 +331,6 @@ proc datasheet::decades {low high} {
     list [expr {10.0 ** floor(log10($low) + 1e-9)}] [expr {10.0 ** ceil(log10($high) - 1e-9)}]
 }
 
-# value to pixel; pixels may run either way
 proc datasheet::scale {value low high pixel_low pixel_high {logarithmic 0}} {
     if {$logarithmic} {
         if {$value <= 0 || $low <= 0} {
@@ -373,8 +370,7 @@ proc datasheet::begin {width height} {
         "font DejaVu-Sans" "font-size 11" "stroke-width 1"
 }
 
-# frame, ticks and labels of one panel; frame is {left top right bottom} in pixels,
-# x and y are {low high step} (step 0 for decades)
+# an x step of 0 draws decades
 proc datasheet::axes {frame x y x_title y_title {title ""}} {
     lassign $frame left top right bottom
     lassign $x x_low x_high x_step
@@ -448,7 +444,7 @@ proc datasheet::marker {shape x y colour} {
     }
 }
 
-# legend entries are {kind colour text}, kind one of line, dashed, circle, square, cross
+# legend entries
 proc datasheet::legend {x y entries} {
     set lines {}
     foreach entry $entries {
@@ -630,7 +626,7 @@ proc datasheet::delay_plot {tables} {
     return $lines
 }
 
-# gathering, before anything is drawn
+# all data is read before anything is drawn
 
 proc datasheet::gather {folder requested} {
     variable corners
@@ -699,7 +695,7 @@ proc datasheet::magick_command {} {
     error "neither magick nor convert (ImageMagick) is installed"
 }
 
-# each picture is written beside its target and renamed, so a failed run leaves the old one
+# a picture is written beside its target and renamed, so a failed run keeps the old one
 proc datasheet::render {lines path} {
     set command [magick_command]
     set draw $path.mvg
@@ -707,7 +703,7 @@ proc datasheet::render {lines path} {
     set handle [open $draw w]
     puts $handle [join $lines \n]
     close $handle
-    if {[catch {exec {*}$command mvg:$draw -colors 32 PNG8:$partial 2>@1} message]} {
+    if {[catch {exec {*}$command mvg:$draw -colors 32 -strip PNG8:$partial 2>@1} message]} {
         file delete -force $draw $partial
         error "ImageMagick failed on $path: $message"
     }

@@ -238,6 +238,17 @@ test gather-4 {missing staircase runs are named} -body {
     datasheet::gather [file join $cases plot_build] staircase
 } -returnCodes error -match glob -result {the staircase plot needs the staircase bench's runs*}
 
+test tool-1 {a missing ImageMagick fails} -setup {
+    set saved_path $env(PATH)
+    set env(PATH) [file join $cases plot_no_such_folder]
+    auto_reset
+} -body {
+    datasheet::magick_command
+} -cleanup {
+    set env(PATH) $saved_path
+    auto_reset
+} -returnCodes error -result {neither magick nor convert (ImageMagick) is installed}
+
 test main-1 {a missing build folder fails before anything is drawn} -body {
     datasheet::main [list [file join $cases plot_no_such_build] [file join $cases]]
 } -returnCodes error -match glob -result {no build folder *plot_no_such_build}
