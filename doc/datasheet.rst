@@ -139,10 +139,10 @@ Timing
 Trim code
    A slice's signed code is +mag when its sign bit is 1 and -mag when it is 0. One unit
    moves the threshold by a median of 2.375 mV at the centre slice and 2.75 mV at the
-   outer slices at tt (table below), and the full code reaches at least 26.5 mV either way at every
-   corner. While trim_en is high the trim array adds half a unit on the side opposite the
-   sign, so that the search settles on the nearest code and not the one below it. The
-   half unit is absent in normal mode.
+   outer slices at tt (table below), and the full code reaches at least 26.5 mV either
+   way at every corner. While trim_en is high the trim array adds half a unit on the side
+   opposite the sign, so that the search settles on the nearest code and not the one
+   below it. The half unit is absent in normal mode.
 
 Electrical characteristics
 --------------------------
@@ -536,7 +536,7 @@ drift limit holds the code found there.
 5. Done. Check that trim_done is high 44 cycles after trim_start rose, as the trim bench
    does. A search that has not ended by then has failed.
 6. Readout. With trim_start still high, pulse readout_load once and then apply 75 pulses
-   on readout_clk, taking readout_data after each pulse in the order given below.
+   on readout_clk, taking readout_data after each rising edge in the order given below.
 7. Fuse write. Program the 75 bits into the fuses, so that fuse_sign and fuse_mag carry
    the found codes.
 8. Trim end. Lower trim_start. trim_en falls after the next rising edge and the slices
@@ -552,10 +552,15 @@ has fallen.
 Readout format
 ~~~~~~~~~~~~~~
 
-After trim_done, a pulse on readout_load captures the found codes of all fifteen slices,
-and each pulse on readout_clk then shifts one bit out on readout_data. The 75 bits leave
-slice by slice, slice 1 first, and within a slice the sign comes first and then mag[3]
-down to mag[0].
+readout_load and readout_clk come from the tester and need no relation to clk. The logic
+samples both through two flip-flops on clk, so each high and each low level must last at
+least three clk cycles (6 ns at 500 MHz). While readout_load is high and trim_done is
+asserted, the found codes of all fifteen slices are captured, and a load while trim_done
+is low leaves the register as it was. After the load has fallen, every rising edge of
+readout_clk shifts the next bit onto readout_data within three clk cycles, where it stays
+until the next rising edge. The first rising edge brings bit 1, so the tester takes each
+bit before it raises readout_clk again. The 75 bits leave slice by slice, slice 1 first,
+and within a slice the sign comes first and then mag[3] down to mag[0].
 
 .. list-table::
    :header-rows: 1
