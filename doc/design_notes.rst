@@ -216,6 +216,16 @@ Reach lost to the drawn wiring
    4.0 to 5.1 V/V at the outer slices, and the noise at 0.72 to 1.04 mV rms
    (``signoff sim signoff/vanflash.toml noise --corner ss_cold``).
 
+Outer step over its budget
+   The widened array gives a larger step than the 2.5 mV budget at the outer slices. At
+   tt the trim bench's ``step_1_mv`` and ``step_15_mv`` read 2.375 to 3.125 mV over the 20
+   samples (median 2.875 mV at both), and ``step_8_mv`` 2.125 to 2.875 mV (median
+   2.375 mV), in the CI run of 21 December on the second drawing. Each figure is the
+   difference of two 0.25 mV bisections, so it is good to about 0.25 mV. The threshold
+   error row is met with it (2.625 mV at most against 4 mV), because the half unit keeps
+   the nearest code and leaves at most half a step. The array was not changed, since a
+   narrower unit gives back the reach that the wiring took.
+
 SR latch
 --------
 
