@@ -460,3 +460,70 @@ proc trim::search {held} {
     }
     return [list $found $fused]
 }
+
+# the whole quantizer, spice/vanflash.spice, with the bench's sources and DAC gate loads;
+# returns the deck lines and the nodes to save. Its input sources are vinp and vinn.
+proc trim::whole_lines {header netlist} {
+    variable root
+    set all {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    set ports [lmap k $all {string cat sign_ $k}]
+    foreach k $all {
+        lappend ports mag_${k}_0 mag_${k}_1 mag_${k}_2 mag_${k}_3
+    }
+    set lines [list \
+        ".include $header" \
+        ".option reltol=1e-3 klu" \
+        ".include $netlist" \
+        ".include [file join $root spice clock_tree.spice]" \
+        ".include [file join $root spice vanflash.spice]" \
+        ".include [file join $root benches references.spice]" \
+        ".param trim_start=0" \
+        "vsupply vdd 0 {vdd}" \
+        "vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)" \
+        "rclock clock_source clk 100" \
+        "vinp vinp_source 0 0.7" \
+        "vinn vinn_source 0 0.7" \
+        "rinp vinp_source vinp 100" \
+        "rinn vinn_source vinn 100" \
+        "xdut vdd 0 vinp vinn vrefp vrefn clk trim_en [join $ports] [join [lmap k $all {string cat d_ $k}]] [join [lmap k $all {string cat db_ $k}]] vanflash"]
+    foreach k $all {
+        lappend lines \
+            "xload_d_$k 0 d_$k 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1" \
+            "xload_db_$k 0 db_$k 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1" \
+            "xwire_d_$k d_$k 0 cparasitic C=15f" \
+            "xwire_db_$k db_$k 0 cparasitic C=15f"
+    }
+    set saved {v(clk) v(trim_en)}
+    foreach k $all {
+        lappend saved v(d_$k)
+    }
+    list $lines $saved
+}
+
+# the rising clock edge at the source of the cycle that the last pause ended
+proc trim::edge_time {} {
+    variable first_rise
+    variable period
+    variable pause_index
+    expr {$first_rise + $pause_index * $period}
+}
+
+# one decision of slices given as k -> input in volts; returns k -> level
+proc trim::decide {sources inputs} {
+    variable vdd
+    dict for {k input} $inputs {
+        set_input [dict get $sources $k] $input
+    }
+    run_until_pause
+    set levels [dict create]
+    dict for {k input} $inputs {
+        dict set levels $k [measure::level [last v(d_$k)] $vdd]
+    }
+    return $levels
+}
+
+proc trim::write_waves {path nodes} {
+    variable session
+    spice::batch $session [list "set wr_singlescale" "wrdata $path [join $nodes]"]
+    return $path
+}
