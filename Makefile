@@ -8,7 +8,7 @@ COSIM := build/cosim/trim_search_cosim.so
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 SEQUENCES := tests/cases/staircase.spice tests/cases/conversion.spice
 
-.PHONY: all build netlists cosim conversion test unit signoff kickback conversion-ss-cold crossed clean
+.PHONY: all build netlists cosim conversion test unit signoff kickback model conversion-ss-cold crossed clean
 
 all: build conversion
 
@@ -55,6 +55,11 @@ signoff: build
 # in normal mode against the trim bench's three slices, at typical
 kickback: build
 	signoff sim $(CONFIG) kickback --corner tt
+
+# the model against the whole quantizer at typical, with DNL over mismatch draws; phony,
+# since a folder shares its name
+model: build
+	signoff sim $(CONFIG) model --corner tt
 
 # the conversion bench at the slow corner, where the input settling row is judged
 conversion-ss-cold: build

@@ -1775,3 +1775,26 @@ On the first drawing of the slice
    miss at every crossing as at the locked corners. The centre noise goal of 0.8 mV rms is
    missed at ss_hot, ff_hot_low and ff_hot_wcs (at most 1.053 mV), and the 700 MHz goal is
    measured at tt alone. Every other row is met.
+
+Model
+-----
+
+Parameters from the held slices
+   The model takes its ladder from the ladder alone and its slices from slices 1, 8 and 15
+   held on the whole ladder as in the trim bench, each with its own input pair through
+   100 ohm. The slices between are interpolated linearly in their distance from the centre.
+   At tt the held slices read offsets of -1.38, -1.38 and -1.62 mV, a step of 2.63 to
+   2.88 mV, 0.25 mV of memory and 0.45 ns at 10 mV from the clock at the slice, and five
+   mismatch samples give an offset sigma of 5.3, 8.6 and 6.5 mV (``signoff sim ... model``,
+   tt).
+
+Thresholds against the whole quantizer
+   The first cut read 2.5 mV of agreement at tt against the 2 mV limit. Slice 8 agreed
+   exactly (-1.375 mV in both), while slices 1 and 15 of the whole quantizer sat 2.5 and
+   1.75 mV nearer the centre than the model (``signoff sim ... model``, tt). The held slices
+   have an input pair each, and in the whole quantizer every slice shares one pair with the
+   fourteen others. At the threshold of slice 1 all the others decide 0 and at slice 15 all
+   decide 1, so their decision-dependent kick on the shared lines (Trim-mode mux, Whole
+   quantizer against three slices) moves the outer slices and cancels at the centre. The
+   kickback bench reads the same shift of 2.5 mV at tt between the whole quantizer and the
+   three held slices.
