@@ -27,6 +27,7 @@ module vanflash_model (
     real step_mv [1:SLICES];
     real noise_mv [1:SLICES];
     real memory_mv [1:SLICES];
+    real share_mv [1:SLICES];
     real overdrive_mv [1:POINTS];
     real delay_ns [1:SLICES][1:POINTS];
 
@@ -34,7 +35,7 @@ module vanflash_model (
     logic [15:1] previous = '0;
 
     // parameter file
-    typedef enum int {VREFP, VREFN, END, SEGMENT, OFFSET, STEP, NOISE, MEMORY, OVERDRIVE, DELAY} kind_t;
+    typedef enum int {VREFP, VREFN, END, SEGMENT, OFFSET, STEP, NOISE, MEMORY, SHARE, OVERDRIVE, DELAY} kind_t;
     string names [$];
     int    kinds [$];
     int    slices [$];
@@ -108,6 +109,7 @@ module vanflash_model (
             STEP: step_mv[k] = value;
             NOISE: noise_mv[k] = value;
             MEMORY: memory_mv[k] = value;
+            SHARE: share_mv[k] = value;
             OVERDRIVE: overdrive_mv[i] = value;
             DELAY: delay_ns[k][i] = value;
         endcase
@@ -139,6 +141,7 @@ module vanflash_model (
             expect_name($sformatf("step_mv_%0d", k), STEP, k);
             expect_name($sformatf("noise_mv_%0d", k), NOISE, k);
             expect_name($sformatf("memory_mv_%0d", k), MEMORY, k);
+            expect_name($sformatf("share_mv_%0d", k), SHARE, k);
         end
         for (int i = 1; i <= POINTS; i++)
             expect_name($sformatf("overdrive_mv_%0d", i), OVERDRIVE, 0, i);
@@ -237,11 +240,14 @@ module vanflash_model (
         return sign[k] ? int'(mag[k]) : -int'(mag[k]);
     endfunction
 
-    // threshold in mV against vinp - vinn, without noise
+    // threshold in mV against vinp - vinn, without noise. In normal mode the slices share the
+    // input pair, and the others' kick on it moves each threshold by share_mv.
     function automatic real threshold_mv(int k, bit after_one);
         real value = 1e3 * (tap_v[k] - tap_v[SEGMENTS - k]) + offset_mv[k] + signed_code(k) * step_mv[k];
         if (trim_en)
             value += sign[k] ? -0.5 * step_mv[k] : 0.5 * step_mv[k];
+        else
+            value += share_mv[k];
         if (after_one)
             value += memory_mv[k];
         return value;
