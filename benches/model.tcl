@@ -127,6 +127,30 @@ if {[catch {
         }
     }
 
+    # slices 1, 8 and 15 each on an input pair shared with four aggressor slices, which decide
+    # as the other fourteen do at its threshold (all 0 at slice 1, all 1 at slice 15, two of
+    # each at slice 8) at about their mean overdrive; the shift scaled to fourteen is the share
+    set aggressors [dict create 1 [lrepeat 4 {t8 t8}] 8 {{t4 t12} {t4 t12} {t12 t4} {t12 t4}} 15 [lrepeat 4 {t8 t8}]]
+    set aggressor_levels [dict create 1 {0 0 0 0} 8 {1 1 0 0} 15 {1 1 1 1}]
+    lassign [trim::shared_lines $header $netlist $aggressors] shared_lines shared_saved shared_sources members
+    set names $held
+    foreach k $held {
+        lappend names {*}[dict get $members $k]
+    }
+    set shared_deck [trim::write_deck [file join $folder model_shared.sp] "vanflash model bench, slices sharing input pairs" \
+        [list {*}[trim::gear_lines $shared_lines] {*}[trim::fuse_lines $names]]]
+    trim::start $shared_deck [file join $folder model_shared.log] $shared_saved 0
+    trim::condition $corner_vdd $corner_temp
+    set shared [trim::thresholds $shared_sources $zero 2e-3 0.125e-3]
+    foreach k $held {
+        foreach slice [dict get $members $k] level [dict get $aggressor_levels $k] {
+            if {[trim::bit v(d_$slice)] != $level} {
+                error "aggressor $slice of slice $k did not decide $level at its threshold"
+            }
+        }
+    }
+    trim::stop
+
     # mismatch samples of the same three slices at code 0 for the draws' offset sigma
     set sample_offsets [dict create]
     set fingerprint {}
@@ -181,6 +205,7 @@ if {[catch {
         dict set measured step $k [expr {1e3 * ([dict get $one $k] - [dict get $zero $k])}]
         dict set measured noise $k [dict get $noise $k]
         dict set measured memory $k [expr {1e3 * ([dict get $after_one $k] - [dict get $zero $k])}]
+        dict set measured share $k [expr {1e3 * 14.0 / [llength [dict get $members $k]] * ([dict get $shared $k] - [dict get $zero $k])}]
         set squares 0.0
         foreach offset [dict get $sample_offsets $k] {
             set squares [expr {$squares + $offset * $offset}]
@@ -201,7 +226,7 @@ if {[catch {
     }
     set sigmas {}
     foreach k $model::slices {
-        foreach stem {offset step noise memory} {
+        foreach stem {offset step noise memory share} {
             dict set values ${stem}_mv_$k [model::interpolate $k [dict get $measured $stem]]
         }
         for {set i 1} {$i <= [llength $overdrives_mv]} {incr i} {
@@ -214,6 +239,7 @@ if {[catch {
         "ladder from the ladder alone, slices 1, 8 and 15 from the held slices and the noise bench's deck" \
         "slices 2 to 7 and 9 to 14 are interpolated linearly in their distance from the centre" \
         "offset_mv is the threshold after a 0 at code 0 less the tap difference, memory_mv the threshold after a 1 less that after a 0" \
+        "share_mv is the normal-mode shift from four aggressors on the slice's input pair, scaled to the other fourteen" \
         "delay_ns is the slower of the two directions, from the clock at the slices without the clock tree"]]
     set sigma_file [file join $folder model_sigmas.txt]
     set handle [open $sigma_file w]
@@ -256,6 +282,7 @@ foreach draw $draws {
 
 puts "note: figures named model_ or threshold_model_ and dnl_lsb are from the real-number model; the rest are from transistors"
 puts "note: offsets, steps, reaches, memory and delays come from slices 1, 8 and 15 held on the whole ladder without mismatch, with gear integration"
+puts "note: share is the normal-mode threshold shift of a held slice whose input pair carries four aggressor slices, deciding as the other fourteen do at its threshold, scaled by 14/4 (0.125 mV bisection)"
 puts "note: noise is the noise bench's estimate from .noise, since ngspice has no periodic noise analysis"
 puts "note: thresholds are bisected to 0.25 mV after a decision of 0, in the model and in the whole quantizer at code 0 without mismatch"
 puts "note: the draws' offset sigma comes from [llength $mismatch_seeds] mismatch samples of the held slices at code 0 (the kit's mismatch libraries, seeds [join $mismatch_seeds {, }]), as the rms offset about the sample without mismatch, interpolated between slices 1, 8 and 15"
@@ -270,6 +297,8 @@ foreach k $held {
     puts [format "reach_up_%d_mv = %.3f" $k [expr {1e3 * ([dict get $up $k] - [dict get $zero $k])}]]
     puts [format "reach_down_%d_mv = %.3f" $k [expr {1e3 * ([dict get $down $k] - [dict get $zero $k])}]]
     puts [format "memory_%d_mv = %.3f" $k [dict get $measured memory $k]]
+    puts [format "shared_%d_mv = %.4f" $k [expr {1e3 * [dict get $shared $k]}]]
+    puts [format "share_%d_mv = %.3f" $k [dict get $measured share $k]]
     puts [format "noise_%d_mv = %.4f" $k [dict get $measured noise $k]]
     puts [format "sigma_%d_mv = %.3f" $k [dict get $measured sigma $k]]
     foreach overdrive $overdrives_mv {

@@ -16,7 +16,7 @@ proc model::parameter_names {} {
         lappend names segment_ohm_$j
     }
     foreach k $slices {
-        lappend names offset_mv_$k step_mv_$k noise_mv_$k memory_mv_$k
+        lappend names offset_mv_$k step_mv_$k noise_mv_$k memory_mv_$k share_mv_$k
     }
     for {set i 1} {$i <= [llength $overdrives_mv]} {incr i} {
         lappend names overdrive_mv_$i

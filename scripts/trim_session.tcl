@@ -527,3 +527,69 @@ proc trim::write_waves {path nodes} {
     spice::batch $session [list "set wr_singlescale" "wrdata $path [join $nodes]"]
     return $path
 }
+
+# held slices each on an input pair of their own that they share with aggressor slices, as
+# the macro's slices share theirs; aggressors is k -> a list of tap pairs, one an aggressor,
+# numbered 100 k + 1 up. Returns the deck lines, the nodes to save, each held slice's input
+# sources and each held slice's aggressors.
+proc trim::shared_lines {header netlist aggressors} {
+    variable root
+    set lines [list \
+        ".include $header" \
+        ".option reltol=1e-3 klu" \
+        ".include $netlist" \
+        ".include [file join $root benches references.spice]" \
+        ".param trim_start=0" \
+        "vsupply vdd 0 {vdd}" \
+        "xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder" \
+        "vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)" \
+        "vclockb clockb_source 0 pulse({vdd} 0 1n 50p 50p 0.95n 2n)" \
+        "rclock clock_source clk 100" \
+        "xwire_trim_en trim_en 0 cparasitic C=25f"]
+    set wells [dict create]
+    set saved {v(clk) v(trim_en)}
+    set sources [dict create]
+    set members [dict create]
+    dict for {k pairs} $aggressors {
+        set count [expr {1 + [llength $pairs]}]
+        lappend lines \
+            "vinp_$k vinp_source_$k 0 [expr {0.7 + [ideal $k] / 2}]" \
+            "vinn_$k vinn_source_$k 0 [expr {0.7 - [ideal $k] / 2}]" \
+            "rinp_$k vinp_source_$k vinp_$k 100" \
+            "rinn_$k vinn_source_$k vinn_$k 100" \
+            "xwire_vinp_$k vinp_$k 0 cparasitic C=46f" \
+            "xwire_vinn_$k vinn_$k 0 cparasitic C=46f" \
+            "xwell_vinp_$k vinp_$k 0 cparasitic C=[expr {5 * $count}]f" \
+            "xwell_vinn_$k vinn_$k 0 cparasitic C=[expr {5 * $count}]f"
+        set slices [list [list $k t$k t[expr {16 - $k}]]]
+        set index 0
+        foreach pair $pairs {
+            incr index
+            lappend slices [list [expr {100 * $k + $index}] {*}$pair]
+            dict lappend members $k [expr {100 * $k + $index}]
+        }
+        foreach slice $slices {
+            lassign $slice name p n
+            dict incr wells $p 12
+            dict incr wells $n 12
+            lappend lines \
+                "rclock_$name clock_source clk_$name 100" \
+                "rclockb_$name clockb_source clkb_$name 100" \
+                "xmux_$name vinp_$k vinn_$k $p $n trim_en clk_$name inp_$name inn_$name refp_$name refn_$name vdd 0 trim_mux" \
+                "xslice_$name inp_$name inn_$name refp_$name refn_$name clk_$name clkb_$name sign_$name mag_${name}_0 mag_${name}_1 mag_${name}_2 mag_${name}_3 trim_en d_$name db_$name vdd 0 slice" \
+                "xload_d_$name 0 d_$name 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1" \
+                "xload_db_$name 0 db_$name 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1" \
+                "xwire_d_$name d_$name 0 cparasitic C=15f" \
+                "xwire_db_$name db_$name 0 cparasitic C=15f"
+            lappend saved v(d_$name)
+        }
+        dict set sources $k [list vinp_$k vinn_$k]
+    }
+    for {set j 1} {$j <= 15} {incr j} {
+        lappend lines "xwire_t$j t$j 0 cparasitic C=[expr {2 + 3 * abs(8 - $j)}]f"
+    }
+    dict for {tap capacitance} $wells {
+        lappend lines "xwell_$tap $tap 0 cparasitic C=${capacitance}f"
+    }
+    list $lines $saved $sources $members
+}

@@ -42,7 +42,7 @@ set steps {1 2.5 8 2.0 15 1.6}
 test parameters-1 {the good case reads back with every name} -body {
     set values [model::read_parameters $good]
     list [dict size $values] [dict get $values offset_mv_1] [dict get $values step_mv_15] [dict get $values delay_ns_8_3]
-} -result {159 -3.1 1.6 0.7}
+} -result {174 -3.1 1.6 0.7}
 
 test parameters-2 {written values read back, notes and all} -body {
     set values [model::read_parameters $good]
@@ -278,6 +278,35 @@ test model-3 {ladder taps follow the end resistance and segments} -body {
     set misses
 } -result {}
 
+set shares {1 2.0 8 0.5 15 -1.5}
+
+proc with_shares {name} {
+    global good scratch shares
+    set values [model::read_parameters $good]
+    foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        dict set values share_mv_$k [model::interpolate $k $shares]
+    }
+    model::write_parameters [file join $scratch $name] $values
+}
+
+test model-11 {the shared input pair moves each threshold by its own share in normal mode} -body {
+    set found [model::harness_thresholds [model::harness $harness [with_shares share.txt] {+mode=thresholds}]]
+    set misses {}
+    foreach k {1 4 8 12 15} {
+        set expected [expr {($k - 8) * 40.0 + [case_offset $k] + [model::interpolate $k $shares]}]
+        if {![close_to [dict get $found $k] $expected 0.125]} {
+            lappend misses "$k: [dict get $found $k] against $expected"
+        }
+    }
+    set misses
+} -result {}
+
+test model-12 {the share stays out of trim mode, so the search keeps the same codes} -body {
+    set sigmas [write_text zero_sigmas.txt [string repeat "0\n" 15]]
+    lassign [lindex [model::harness_draws [model::harness $harness [with_shares share_trim.txt] [list +mode=draws +draws=1 +sigmas=$sigmas]] 1] 0] codes
+    set codes
+} -result {1 1 1 0 0 0 0 -1 -1 -1 -1 -1 -1 -1 -1}
+
 test model-4 {the delay table is interpolated in the logarithm of the overdrive and held at its ends} -body {
     set lines [model::harness $harness $good {+mode=delays +slice=4}]
     set found [dict create]
@@ -345,6 +374,17 @@ test whole-1 {the whole quantizer has its fifteen DAC loads and one instance of 
     lassign [trim::whole_lines header.spice cells.spice] lines saved
     list [llength [lsearch -all -glob $lines "xload_d_*"]] [llength [lsearch -all -glob $lines "xdut *vanflash"]] [llength $saved]
 } -result {15 1 17}
+
+test shared-1 {aggressors share their held slice's input pair and take their own taps} -body {
+    lassign [trim::shared_lines header.spice cells.spice {1 {{t8 t8} {t8 t8}} 15 {{t4 t12}}}] lines saved sources members
+    list $members [lsearch -all -inline -glob $lines "xmux_*"] $sources [lsearch -inline -glob $lines "xwell_t8 *"]
+} -result [list {1 {101 102} 15 1501} \
+    [list "xmux_1 vinp_1 vinn_1 t1 t15 trim_en clk_1 inp_1 inn_1 refp_1 refn_1 vdd 0 trim_mux" \
+        "xmux_101 vinp_1 vinn_1 t8 t8 trim_en clk_101 inp_101 inn_101 refp_101 refn_101 vdd 0 trim_mux" \
+        "xmux_102 vinp_1 vinn_1 t8 t8 trim_en clk_102 inp_102 inn_102 refp_102 refn_102 vdd 0 trim_mux" \
+        "xmux_15 vinp_15 vinn_15 t15 t1 trim_en clk_15 inp_15 inn_15 refp_15 refn_15 vdd 0 trim_mux" \
+        "xmux_1501 vinp_15 vinn_15 t4 t12 trim_en clk_1501 inp_1501 inn_1501 refp_1501 refn_1501 vdd 0 trim_mux"] \
+    {1 {vinp_1 vinn_1} 15 {vinp_15 vinn_15}} "xwell_t8 t8 0 cparasitic C=48f"]
 
 test edge-1 {the rising edge of the cycle that a pause ends} -body {
     set trim::pause_index 3
