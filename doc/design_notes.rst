@@ -1783,18 +1783,49 @@ Parameters from the held slices
    The model takes its ladder from the ladder alone and its slices from slices 1, 8 and 15
    held on the whole ladder as in the trim bench, each with its own input pair through
    100 ohm. The slices between are interpolated linearly in their distance from the centre.
-   At tt the held slices read offsets of -1.38, -1.38 and -1.62 mV, a step of 2.63 to
-   2.88 mV, 0.25 mV of memory and 0.45 ns at 10 mV from the clock at the slice, and five
-   mismatch samples give an offset sigma of 5.3, 8.6 and 6.5 mV (``signoff sim ... model``,
-   tt).
+   At tt the held slices read offsets of -1.38, -1.38 and -1.62 mV, steps of 2.63, 2.63 and
+   2.88 mV, 0.25 mV of memory and 0.45 ns at 10 mV, and five mismatch samples give an
+   offset sigma of 5.3, 8.6 and 6.5 mV (``signoff sim ... model``, tt). The delays are taken
+   from the clock at the slices at code 0, without the clock tree, so they lie below the
+   delay row, which is measured from the clock pin at the slowest code.
 
 Thresholds against the whole quantizer
    The first cut read 2.5 mV of agreement at tt against the 2 mV limit. Slice 8 agreed
    exactly (-1.375 mV in both), while slices 1 and 15 of the whole quantizer sat 2.5 and
    1.75 mV nearer the centre than the model (``signoff sim ... model``, tt). The held slices
    have an input pair each, and in the whole quantizer every slice shares one pair with the
-   fourteen others. At the threshold of slice 1 all the others decide 0 and at slice 15 all
-   decide 1, so their decision-dependent kick on the shared lines (Trim-mode mux, Whole
-   quantizer against three slices) moves the outer slices and cancels at the centre. The
-   kickback bench reads the same shift of 2.5 mV at tt between the whole quantizer and the
-   three held slices.
+   fourteen others, which is the shift that the kickback bench measures between the whole
+   quantizer and the three held slices.
+
+   The decision-dependent kick alone does not explain it. Slice 8 on one input pair with
+   four aggressor slices, whose taps came from a second ladder that could be reversed, read
+   -0.59 mV with every aggressor deciding 1 and -1.84 mV with every one deciding 0
+   (development deck, tt, 0.125 mV bisection). That is 0.31 mV per aggressor, which would
+   move slice 1, where the others all decide 0, outward by 2.2 mV, against the inward shift
+   of the whole quantizer. It was not put into the model. Slice 1 with four aggressors on
+   t8 deciding 0 moved 0.94 mV inward (same deck), because at the outer thresholds the
+   shared lines sit at 0.56 and 0.84 V and the others' kick depends on that level as well
+   (Tap pairs kicked unlike the signal pairs).
+
+   The model now has a share per slice (``share_mv``), a normal-mode threshold shift from
+   the other slices on the input pair. The bench measures it on slices 1, 8 and 15, each on
+   an input pair shared with four aggressor slices that decide as the other fourteen do at
+   that threshold (all 0 at slice 1, all 1 at slice 15, two of each at slice 8) at about
+   their mean overdrive, and scales the shift by 14/4. The shares read 1.53, 0.66 and
+   -0.66 mV, and the agreement is 1.0 mV at tt (``signoff sim ... model``, tt). Trim mode
+   ties each slice to its own taps, so the share stays out of the search. Note that the
+   scaling turns the 0.125 and 0.25 mV bisections into about 0.4 mV a step, and the share of
+   slice 8 lies within that. A bisection of the held slices to 0.0625 mV stopped on a time
+   step too small with gear integration, so they stay at 0.25 mV.
+
+DNL over mismatch
+   Two hundred draws in the model, each with the sampled offset sigma, trimmed by the search
+   with noise and bisected without it, give a worst DNL of 0.094 LSB at tt. No trimmed code
+   sat at full scale. The draws vary the offsets alone, with the steps, memory and ladder as
+   measured without mismatch.
+
+Bench cost
+   The bench took 12.2 core-minutes at tt for the first cut and 13.7 with the shared input
+   pairs. Of the latter, about 2 minutes go to the held slices, 1.5 to the shared pairs,
+   3.5 to the five mismatch samples, 1 to the noise deck, 5.5 to the whole quantizer and a
+   quarter to the draws in Icarus (times of the run's files).
