@@ -127,6 +127,9 @@ if {[catch {
         }
     }
 
+    # clock tree alone, whose delay to each slice comes before the slice's own
+    set tree [model::tree_run $header $netlist $folder]
+
     # slices 1, 8 and 15 each on an input pair shared with four aggressor slices, which decide
     # as the other fourteen do at its threshold (all 0 at slice 1, all 1 at slice 15, two of
     # each at slice 8) at about their mean overdrive; the shift scaled to fourteen is the share
@@ -214,8 +217,8 @@ if {[catch {
         set i 0
         foreach overdrive $overdrives_mv {
             incr i
-            dict set measured delay_$i $k [expr {1e9 * [model::slower [dict get $delays $k $overdrive rise] \
-                [dict get $delays $k $overdrive fall]]}]
+            dict set measured delay_$i $k [expr {1e9 * ([dict get $tree $k] + [model::slower [dict get $delays $k $overdrive rise] \
+                [dict get $delays $k $overdrive fall]])}]
         }
     }
     set values $ladder
@@ -240,7 +243,7 @@ if {[catch {
         "slices 2 to 7 and 9 to 14 are interpolated linearly in their distance from the centre" \
         "offset_mv is the threshold after a 0 at code 0 less the tap difference, memory_mv the threshold after a 1 less that after a 0" \
         "share_mv is the normal-mode shift from four aggressors on the slice's input pair, scaled to the other fourteen" \
-        "delay_ns is the slower of the two directions, from the clock at the slices without the clock tree"]]
+        "delay_ns is the clock tree's delay from the clk pin, from the tree alone, and the slower direction from the clock at the slice at code 0"]]
     set sigma_file [file join $folder model_sigmas.txt]
     set handle [open $sigma_file w]
     puts $handle [join [lmap value $sigmas {format %.4f $value}] \n]
@@ -281,8 +284,9 @@ foreach draw $draws {
 }
 
 puts "note: figures named model_ or threshold_model_ and dnl_lsb are from the real-number model; the rest are from transistors"
-puts "note: offsets, steps, reaches, memory and delays come from slices 1, 8 and 15 held on the whole ladder without mismatch, with gear integration"
+puts "note: offsets, steps, reaches, memory and slice delays come from slices 1, 8 and 15 held on the whole ladder without mismatch, with gear integration"
 puts "note: share is the normal-mode threshold shift of a held slice whose input pair carries four aggressor slices, deciding as the other fourteen do at its threshold, scaled by 14/4 (0.125 mV bisection)"
+puts "note: delays run from the clk pin at code 0 after the opposite decision, the slower direction, as the clock tree's delay in a run of the tree alone and the held slice's own from the clock at the slice"
 puts "note: noise is the noise bench's estimate from .noise, since ngspice has no periodic noise analysis"
 puts "note: thresholds are bisected to 0.25 mV after a decision of 0, in the model and in the whole quantizer at code 0 without mismatch"
 puts "note: the draws' offset sigma comes from [llength $mismatch_seeds] mismatch samples of the held slices at code 0 (the kit's mismatch libraries, seeds [join $mismatch_seeds {, }]), as the rms offset about the sample without mismatch, interpolated between slices 1, 8 and 15"
@@ -301,9 +305,11 @@ foreach k $held {
     puts [format "share_%d_mv = %.3f" $k [dict get $measured share $k]]
     puts [format "noise_%d_mv = %.4f" $k [dict get $measured noise $k]]
     puts [format "sigma_%d_mv = %.3f" $k [dict get $measured sigma $k]]
+    puts [format "tree_%d_ns = %.4f" $k [expr {1e9 * [dict get $tree $k]}]]
+    set i 0
     foreach overdrive $overdrives_mv {
-        puts [format "delay_%d_%smv_ns = %.4f" $k $overdrive \
-            [expr {1e9 * [model::slower [dict get $delays $k $overdrive rise] [dict get $delays $k $overdrive fall]]}]]
+        incr i
+        puts [format "delay_%d_%smv_ns = %.4f" $k $overdrive [dict get $measured delay_$i $k]]
     }
     puts [format "threshold_model_%d_mv = %.3f" $k [dict get $model_thresholds $k]]
     puts [format "threshold_transistor_%d_mv = %.3f" $k [expr {1e3 * [dict get $transistor $k]}]]

@@ -41,7 +41,7 @@ module model_harness;
         return (k - 8) * 40.0;
     endfunction
 
-    // one decision of slice k; the input is set just before the edge and d is read just before the next
+    // one decision of slice k, the input set before the edge and d read just before the next
     task automatic decide(input int k, input real input_mv, output logic decision);
         vinp = 0.7 + input_mv / 2e3;
         vinn = 0.7 - input_mv / 2e3;

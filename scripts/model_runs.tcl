@@ -143,6 +143,78 @@ proc model::noise_run {header netlist folder} {
     return $noise
 }
 
+# a subcircuit's lines as a deck defines it
+proc model::subcircuit {path name} {
+    if {![file readable $path]} {
+        error "model: no deck at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[regexp -nocase "^\\.ends\\s+$name\\s*$" $line]} {
+                return $lines
+            }
+        }
+    }
+    error "model: [file tail $path] holds no whole subcircuit $name"
+}
+
+# the clock tree alone, every output loaded by the delay bench's stand-in for a slice's
+# clocked devices; returns k -> delay from the clk pin to clk at slice k for slices 1, 8 and 15
+proc model::tree_run {header netlist folder} {
+    variable root
+    set outputs {}
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend outputs clk$k
+    }
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend outputs clkb$k
+    }
+    set lines [list "vanflash model, clock tree alone" \
+        ".include $header" \
+        ".include $netlist" \
+        ".include [file join $root spice clock_tree.spice]" \
+        "vsupply vdd 0 {vdd}" \
+        "vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)" \
+        "rclock clock_source clk 100" \
+        "xclock clk [join $outputs] vdd 0 clock_tree" \
+        {*}[subcircuit [file join $root benches delay.sp] clock_load]]
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend lines "xload_$k clk$k clkb$k vdd clock_load"
+    }
+    lappend lines ".control" "tran 5p 8n" "let half = v(vdd)\[0\] / 2"
+    foreach k {1 8 15} {
+        lappend lines "meas tran tree_$k trig v(clk) val=\$&half rise=3 targ v(clk$k) val=\$&half rise=3"
+    }
+    lappend lines "print tree_1 tree_8 tree_15" ".endc" ".end"
+    set deck [file join $folder tree.sp]
+    set handle [open $deck w]
+    puts $handle [join $lines \n]
+    close $handle
+
+    set found [spice::values [batch $deck]]
+    set delays [dict create]
+    foreach k {1 8 15} {
+        if {![dict exists $found tree_$k]} {
+            error "model: the clock tree run printed no tree_$k"
+        }
+        set delay [dict get $found tree_$k]
+        if {$delay <= 0 || $delay > 0.5e-9} {
+            error "model: the clock tree takes $delay s to slice $k"
+        }
+        dict set delays $k $delay
+    }
+    return $delays
+}
+
 # Icarus
 
 proc model::compile_harness {folder} {

@@ -212,6 +212,21 @@ test mismatch-4 {a seed of zero fails} -body {
     model::mismatch_header $header_text 0
 } -returnCodes error -result {model: seed '0' is not a positive integer}
 
+# subcircuits taken from a deck
+
+test subcircuit-1 {the delay bench's clock load is taken whole} -body {
+    set lines [model::subcircuit [file join $root benches delay.sp] clock_load]
+    list [lindex $lines 0] [lindex $lines end] [expr {[llength $lines] > 10}]
+} -result {{.subckt clock_load clk clkb vdd} {.ends clock_load} 1}
+
+test subcircuit-2 {a subcircuit missing from the deck fails} -body {
+    model::subcircuit [file join $root benches delay.sp] clock_lead
+} -returnCodes error -result {model: delay.sp holds no whole subcircuit clock_lead}
+
+test subcircuit-3 {a missing deck fails} -body {
+    model::subcircuit [file join $scratch none.sp] clock_load
+} -returnCodes error -match glob -result {model: no deck at *}
+
 # harness output
 
 test output-1 {a draw line with a code beyond full scale fails} -body {
