@@ -1784,10 +1784,17 @@ Parameters from the held slices
    held on the whole ladder as in the trim bench, each with its own input pair through
    100 ohm. The slices between are interpolated linearly in their distance from the centre.
    At tt the held slices read offsets of -1.38, -1.38 and -1.62 mV, steps of 2.63, 2.63 and
-   2.88 mV, 0.25 mV of memory and 0.45 ns at 10 mV, and five mismatch samples give an
-   offset sigma of 5.3, 8.6 and 6.5 mV (``signoff sim ... model``, tt). The delays are taken
-   from the clock at the slices at code 0, without the clock tree, so they lie below the
-   delay row, which is measured from the clock pin at the slowest code.
+   2.88 mV, 0.25 mV of memory and 0.45 ns at 10 mV from the clock at the slice, and five
+   mismatch samples give an offset sigma of 5.3, 8.6 and 6.5 mV (``signoff sim ... model``,
+   tt).
+
+Delay without the clock tree
+   The held slices take their clocks from the bench's sources, so the first cut's delay
+   table left out the clock tree and read 0.45 ns at 10 mV. The bench now also runs the
+   tree alone, with the delay bench's stand-in for each slice's clocked devices on every
+   output, and adds its 0.111 ns (0.112 ns to slice 15) to the table, which then reads 0.56
+   ns at 10 mV from the clk pin at code 0 (``signoff sim ... model``, tt). The table is taken
+   at code 0, so it lies below the delay row, which takes the slowest of codes 0 and +-15.
 
 Thresholds against the whole quantizer
    The first cut read 2.5 mV of agreement at tt against the 2 mV limit. Slice 8 agreed
@@ -1825,7 +1832,8 @@ DNL over mismatch
    measured without mismatch.
 
 Bench cost
-   The bench took 12.2 core-minutes at tt for the first cut and 13.7 with the shared input
-   pairs. Of the latter, about 2 minutes go to the held slices, 1.5 to the shared pairs,
-   3.5 to the five mismatch samples, 1 to the noise deck, 5.5 to the whole quantizer and a
-   quarter to the draws in Icarus (times of the run's files).
+   The bench took 12.2 core-minutes at tt for the first cut, 13.7 with the shared input
+   pairs and 15.0 with the clock tree run. Of the 13.7, about 2 minutes go to the held
+   slices, 1.5 to the shared pairs, 3.5 to the five mismatch samples, 1 to the noise deck,
+   5.5 to the whole quantizer and a quarter to the draws in Icarus (times of the run's
+   files). The tree run itself takes about a quarter of a minute.
