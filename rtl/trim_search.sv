@@ -11,13 +11,18 @@ module trim_search #(
     output logic                    trim_en,
     output logic [SLICES:1]         sign,
     output logic [SLICES:1][3:0]    mag,
-    output logic                    trim_done
+    output logic                    trim_done,
+    input  logic                    readout_load,
+    input  logic                    readout_clk,
+    output logic                    readout_data
 );
 
     localparam int COUNT_BITS = $clog2(VOTES + 1);
     localparam int MAJORITY = VOTES / 2 + 1;
+    localparam int READOUT_BITS = 5 * SLICES;
 
-    typedef enum logic [1:0] {IDLE, SEARCH, DONE} state_t;
+    // state[0] is trim_en and state[1] trim_done, so both leave on a register
+    typedef enum logic [1:0] {IDLE = 2'b00, SEARCH = 2'b01, DONE = 2'b11} state_t;
 
     state_t                       state;
     logic [2:0]                   step;
@@ -27,6 +32,11 @@ module trim_search #(
     logic [SLICES:1][3:0]         trial_mag;
     logic [SLICES:1]              first_vote;
     logic [3:0]                   bit_mask;
+    logic [2:0]                   strobe_sync;
+    logic [1:0]                   load_sync;
+    logic                         readout_capture;
+    logic                         readout_advance;
+    logic [READOUT_BITS-1:0]      readout_shift;
 
     // step 0 votes the sign, steps 1 to 4 try mag[3] down to mag[0]
     always_comb begin
@@ -98,17 +108,36 @@ module trim_search #(
         end
     end
 
-    assign trim_en   = (state != IDLE);
-    assign trim_done = (state == DONE);
+    assign trim_en   = state[0];
+    assign trim_done = state[1];
 
     // fuse codes pass through whenever the search is not running
-    always_comb begin
-        if (trim_en) begin
-            sign = trial_sign;
-            mag  = trial_mag;
+    assign sign = trim_en ? trial_sign : fuse_sign;
+    assign mag  = trim_en ? trial_mag : fuse_mag;
+
+    // readout_clk and readout_load come from the tester unrelated to clk, so both are
+    // synchronised and readout_clk is used only as a strobe whose rising edge is detected
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            strobe_sync     <= '0;
+            load_sync       <= '0;
+            readout_capture <= 1'b0;
+            readout_advance <= 1'b0;
+            readout_shift   <= '0;
+            readout_data    <= 1'b0;
         end else begin
-            sign = fuse_sign;
-            mag  = fuse_mag;
+            strobe_sync     <= {strobe_sync[1:0], readout_clk};
+            load_sync       <= {load_sync[0], readout_load};
+            readout_capture <= load_sync[1] && trim_done;
+            readout_advance <= !load_sync[1] && strobe_sync[1] && !strobe_sync[2];
+
+            if (readout_capture) begin
+                for (int k = 1; k <= SLICES; k++)
+                    readout_shift[READOUT_BITS - 5 * k +: 5] <= {trial_sign[k], trial_mag[k]};
+            end else if (readout_advance) begin
+                readout_data  <= readout_shift[READOUT_BITS-1];
+                readout_shift <= readout_shift << 1;
+            end
         end
     end
 

@@ -32,16 +32,19 @@ module trim_search_cosim (
 
     // control: clk, rst_n, trim_start, decision[15:1], from the most significant bit
     trim_search search (
-        .clk        (control[17]),
-        .rst_n      (control[16]),
-        .trim_start (control[15]),
-        .decision   (control[14:0]),
-        .fuse_sign  (fuse_sign),
-        .fuse_mag   (fuse_mag),
-        .trim_en    (status[1]),
-        .sign       (sign),
-        .mag        (mag),
-        .trim_done  (status[0])
+        .clk          (control[17]),
+        .rst_n        (control[16]),
+        .trim_start   (control[15]),
+        .decision     (control[14:0]),
+        .fuse_sign    (fuse_sign),
+        .fuse_mag     (fuse_mag),
+        .trim_en      (status[1]),
+        .sign         (sign),
+        .mag          (mag),
+        .trim_done    (status[0]),
+        .readout_load (1'b0),
+        .readout_clk  (1'b0),
+        .readout_data ()
     );
 
 endmodule
