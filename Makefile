@@ -76,6 +76,16 @@ crossed: build
 	done; \
 	if [ -n "$$failed" ]; then echo "crossed: missed or failed in$$failed"; exit 1; fi
 
+.PHONY: logic flow
+
+# the trim logic on the model and its reset test, in Icarus
+logic:
+	signoff sim $(CONFIG) logic
+
+# trim_search through the stock OpenROAD flow on two cores, with its slack at both corners
+flow:
+	signoff sim $(CONFIG) flow
+
 clean:
 	rm -rf build
 
