@@ -46,7 +46,6 @@ module reset_test;
 
     always #1 clk = ~clk;
 
-    // one output bit at a time, since === on the whole vector would count one bit
     task automatic sample_outputs;
         for (int n = 0; n < OUTPUTS; n++)
             if (outputs[n] !== 1'b0 && outputs[n] !== 1'b1)

@@ -25,32 +25,29 @@ module trim_search #(
     typedef enum logic [1:0] {IDLE = 2'b00, SEARCH = 2'b01, DONE = 2'b11} state_t;
 
     state_t                       state;
-    logic [2:0]                   step;
+    logic                         sign_step;
+    logic [3:0]                   bit_mask;
     logic [COUNT_BITS-1:0]        cycle;
+    logic                         last_cycle;
     logic [SLICES:1][COUNT_BITS-1:0] ones;
     logic [SLICES:1]              trial_sign;
     logic [SLICES:1][3:0]         trial_mag;
     logic [SLICES:1]              first_vote;
-    logic [3:0]                   bit_mask;
     logic [2:0]                   strobe_sync;
     logic [1:0]                   load_sync;
     logic                         readout_capture;
     logic                         readout_advance;
     logic [READOUT_BITS-1:0]      readout_shift;
 
-    // step 0 votes the sign, steps 1 to 4 try mag[3] down to mag[0]
-    always_comb begin
-        bit_mask = 4'b0000;
-        if (step != 3'd0)
-            bit_mask = 4'b1000 >> (step - 3'd1);
-    end
-
-    // cycle 0 lets the new trial code settle; cycles 1 to VOTES are counted
+    // the sign step first, then bit_mask walks from mag[3] down to mag[0]; cycle 0 of a
+    // step lets the new trial code settle and cycles 1 to VOTES are counted
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
-            step       <= '0;
+            sign_step  <= 1'b0;
+            bit_mask   <= '0;
             cycle      <= '0;
+            last_cycle <= 1'b0;
             ones       <= '0;
             trial_sign <= '0;
             trial_mag  <= '0;
@@ -60,8 +57,10 @@ module trim_search #(
                 IDLE:
                     if (trim_start) begin
                         state      <= SEARCH;
-                        step       <= '0;
+                        sign_step  <= 1'b1;
+                        bit_mask   <= '0;
                         cycle      <= '0;
+                        last_cycle <= 1'b0;
                         ones       <= '0;
                         trial_sign <= '0;
                         trial_mag  <= '0;
@@ -70,8 +69,9 @@ module trim_search #(
                 SEARCH:
                     if (!trim_start) begin
                         state <= IDLE;
-                    end else if (cycle != COUNT_BITS'(VOTES)) begin
-                        cycle <= cycle + 1'b1;
+                    end else if (!last_cycle) begin
+                        cycle      <= cycle + 1'b1;
+                        last_cycle <= cycle == COUNT_BITS'(VOTES - 1);
                         if (cycle != '0)
                             for (int k = 1; k <= SLICES; k++)
                                 ones[k] <= ones[k] + COUNT_BITS'(decision[k]);
@@ -79,7 +79,7 @@ module trim_search #(
                         for (int k = 1; k <= SLICES; k++) begin
                             logic last_vote;
                             last_vote = (ones[k] + COUNT_BITS'(decision[k])) >= COUNT_BITS'(MAJORITY);
-                            if (step == 3'd0) begin
+                            if (sign_step) begin
                                 first_vote[k] <= last_vote;
                                 trial_sign[k] <= last_vote;
                                 trial_mag[k]  <= 4'b1000;
@@ -90,12 +90,17 @@ module trim_search #(
                                     trial_mag[k] <= trial_mag[k] | (bit_mask >> 1);
                             end
                         end
-                        cycle <= '0;
-                        ones  <= '0;
-                        if (step == 3'd4)
+                        cycle      <= '0;
+                        last_cycle <= 1'b0;
+                        ones       <= '0;
+                        if (sign_step) begin
+                            sign_step <= 1'b0;
+                            bit_mask  <= 4'b1000;
+                        end else if (bit_mask[0]) begin
                             state <= DONE;
-                        else
-                            step <= step + 1'b1;
+                        end else begin
+                            bit_mask <= bit_mask >> 1;
+                        end
                     end
 
                 DONE:
