@@ -76,9 +76,12 @@ module trim_search #(
                             for (int k = 1; k <= SLICES; k++)
                                 ones[k] <= ones[k] + COUNT_BITS'(decision[k]);
                     end else begin
+                        // the count with the last decision is compared without an adder,
+                        // which keeps the path from the decision inputs short
                         for (int k = 1; k <= SLICES; k++) begin
                             logic last_vote;
-                            last_vote = (ones[k] + COUNT_BITS'(decision[k])) >= COUNT_BITS'(MAJORITY);
+                            last_vote = ones[k] >= COUNT_BITS'(MAJORITY)
+                                        || (ones[k] == COUNT_BITS'(MAJORITY - 1) && decision[k]);
                             if (sign_step) begin
                                 first_vote[k] <= last_vote;
                                 trial_sign[k] <= last_vote;
