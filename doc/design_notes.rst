@@ -1775,3 +1775,109 @@ On the first drawing of the slice
    miss at every crossing as at the locked corners. The centre noise goal of 0.8 mV rms is
    missed at ss_hot, ff_hot_low and ff_hot_wcs (at most 1.053 mV), and the 700 MHz goal is
    measured at tt alone. Every other row is met.
+
+Trim logic
+----------
+
+``rtl/trim_search.sv`` runs on clk. A search starts when trim_start rises, votes the sign
+and then mag[3] down to mag[0], each step taking one settling cycle and seven counted
+decisions, and holds trim_done once the fifth step is decided. trim_en, sign and mag follow
+the trial code until trim_start falls, and the fuse codes pass through whenever the search
+is idle.
+
+The found codes are read out through a 75-bit shift register that is clocked by clk, not
+by the tester's readout_clk. The tester must run clk during the search anyway, so the
+readout adds no second clock domain to the block or to the flow. readout_clk and
+readout_load each pass two synchronising registers, and a rising edge of the synchronised
+readout_clk shifts the register by one bit. A load is ignored unless trim_done is high.
+The bits leave slice 1 first, each slice as sign and then mag[3] down to mag[0].
+
+.. list-table:: Readout timing at the tester (clk at 500 MHz)
+   :header-rows: 1
+
+   * - Signal
+     - Rule
+   * - readout_load
+     - High for at least 3 clk periods while trim_done is high, then low for at least 3
+       periods before the first rising edge of readout_clk.
+   * - readout_clk
+     - High and low for at least 5 clk periods each. The n-th rising edge puts bit n on
+       readout_data.
+   * - readout_data
+     - Valid 5 clk periods after a rising edge of readout_clk until the next rising edge.
+       The tester samples it at the falling edge of readout_clk.
+
+The logic bench (``benches/logic_bench.sv``, run by ``make logic``) drives the model and the
+search together with the parameters in ``tests/cases/logic_parameters.txt``. The vote error
+and bias that it checks are defined in the design review under R6.
+
+.. list-table:: Logic bench and reset test (``signoff sim signoff/vanflash.toml logic``)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - fuse_passthrough, 28 comparisons
+     - 0 failures
+   * - R2_nearest_code, 150 slice searches
+     - 0 failures
+   * - R7_found_code, R7_readout, R7_fused_code, R7_trimmed_threshold
+     - 0 failures
+   * - R6_vote_error, 1600 slice searches
+     - 0.961 mV rms against 0.5 mV, 1 failure
+   * - R6_vote_bias, the same searches
+     - -0.064 mV against 0.15 mV, 0 failures
+   * - reset_unknowns, inputs held at 0 and at 1
+     - 0 unknown outputs
+
+The run takes 36 to 48 s of CPU. With the planted fault ``vote_short`` applied to a copy,
+the same bench reads a bias of 0.301 mV and a vote error of 1.042 mV, so 2 failures
+against 1 without it (``benches/logic.tcl`` run by hand on the patched copy).
+
+Vote error under noise (design review R6, open)
+   With 1.0272 mV rms of decision noise at slices 1 and 15, the vote error is 0.961 mV
+   against 0.5 mV. Each code boundary is decided by one vote of seven, whose majority acts
+   as a comparator with about 0.46 times the decision noise. An offset within that distance
+   of a boundary ends a whole step (2.37 mV) away from the noiseless search in a fair share
+   of runs, so the rms over evenly spread offsets goes as the square root of that noise
+   times the step. Three attempts were run, with VOTES raised by a parameter override in the
+   logic bench by hand: 7 votes gave 0.961 mV, 15 votes 0.793 mV and 31 votes 0.694 mV. The
+   rule above puts 0.5 mV near 100 votes a step. Every vote is a clock cycle of the search
+   in the transistor trim bench, which already runs over its CPU budget, so the search keeps
+   seven votes. The mean of the same differences is -0.064 mV, within the 0.15 mV that the
+   bias check allows.
+
+Vvp crash on a queue of wide vectors
+   The first logic bench stopped with a segmentation fault in vvp at time 0, before any
+   check had run, while one of its tasks held a queue of 75-bit vectors, even with that
+   task never called (Icarus 13). The patterns now sit in a fixed array.
+
+Unknown state hidden by an if
+   An ``always_comb`` whose ``if (trim_en)`` chose between the trial and the fuse codes took
+   the fuse branch while trim_en was unknown, so the reset test saw known codes before
+   reset. The selection is now a conditional operator, which gives an unknown result where
+   the two codes differ. The state register also leaves an unknown value through the
+   default branch at the first clock edge, so the reset test counts the unknown outputs
+   before that edge and fails when it finds none.
+
+Timing at 500 MHz
+   The first pass through the flow ended clock tree synthesis with -0.24 ns of setup slack
+   at the slow corner from the state register to the mag outputs, and -0.09 ns into the
+   readout register, whose load was gated by trim_done decoded from the state and fanned
+   out to 75 registers (``4_cts_final.rpt`` of the flow run by hand). trim_en and trim_done
+   are now bits of the state register, the readout's load and shift enables are
+   registered, and the SDC gives trim_en, sign and mag two cycles, because the search never
+   counts the first decision after a change of code or of trim_en. The decision inputs are
+   constrained at 0.85 ns after clk, the specification's clock-to-code delay.
+
+   The routed block then read +0.071 ns of setup slack at the slow corner in a run by hand
+   and -0.067 ns in the first ``signoff sim ... flow``, whose sources differed only in the
+   fuse selection written as a conditional operator. The placement moves with such small
+   changes, so the slack must leave room for the spread. Both worst paths decoded the step counter or the vote counter before fanning out to the
+   60 trial registers. The sign step, the bit mask and the last vote cycle are now
+   registers of their own, which gave +0.142 ns of setup and +0.119 ns of hold slack
+   (``signoff sim ... flow``). The worst path then ran from a decision input through the
+   adder of the vote count, and the count is now compared with the last decision without
+   an adder.
+
+   A run of the flow took 11 to 18 minutes of CPU on two cores, most of it in detailed
+   routing (7 to 15 minutes).

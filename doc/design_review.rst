@@ -27,7 +27,7 @@ Plan
      - A search that keeps a bit while the sign holds stops a whole step below the offset, and the outer step is larger.
      - high
      - Half a unit on the side opposite the sign while trim_en is high, so the search keeps the nearest code. Each input pair keeps most of its transconductance at +-280 mV.
-     - Trim bench (``step_8_mv``, ``step_15_mv``, ``step_1_mv``). The logic bench on the model with offsets at 0.45, 0.55 and 0.95 steps is pending.
+     - Trim bench (``step_8_mv``, ``step_15_mv``, ``step_1_mv``). Logic bench check ``R2_nearest_code``: offsets at 0.45, 0.55 and 0.95 steps of both signs on every slice, then offsets up to 15 steps, must each end at the nearest code.
    * - R3
      - Fifteen slices kick the ladder together, and the signal gates behind the mux are kicked differently from the tap gates, so the trim-mode null differs from the normal-mode threshold.
      - high
@@ -47,12 +47,12 @@ Plan
      - In trim mode the signal and tap pairs share their nodes, so injected bench noise cancels and every vote is unanimous.
      - medium
      - The trim bench runs without injected noise and says so. The vote under noise is shown on the model.
-     - Trim bench note. The logic bench on the model is pending.
+     - Trim bench note. Logic bench checks ``R6_vote_error`` and ``R6_vote_bias``, with 1.0272 mV rms of decision noise at slices 1 and 15 (model seed 1). The vote error is the rms, over 800 searches whose offsets at slices 1 and 15 are spread evenly from -3 to +3 steps, of the trimmed threshold found with noise less the trimmed threshold that the same search finds without noise. It must stay within 0.5 mV. The bias is the mean of the same differences and must stay within 0.15 mV.
    * - R7
      - When trim_en falls the slices take the fuse code, so a bench with static fuse sources measures a trimmed slice at code zero.
      - medium
      - The trim bench reads the found codes, writes them to the fuse sources and then drops trim_en, as the tester does.
-     - Trim bench (``found_code_k`` beside ``fused_code_k``). The serial readout bench is pending.
+     - Trim bench (``found_code_k`` beside ``fused_code_k``). Logic bench checks ``R7_found_code``, ``R7_readout``, ``R7_fused_code`` and ``R7_trimmed_threshold``: a pattern with slice 1 at +1, slice 15 at -14 and every other slice at a code of its own is found, read out bit for bit, written back as fuse codes, and holds each slice within 0.1 mV of its trimmed threshold in normal mode. Check ``fuse_passthrough`` passes fourteen fuse patterns with trim_start low.
 
 Benches
 -------
