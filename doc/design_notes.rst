@@ -1877,7 +1877,9 @@ Timing at 500 MHz
    registers of their own, which gave +0.142 ns of setup and +0.119 ns of hold slack
    (``signoff sim ... flow``). The worst path then ran from a decision input through the
    adder of the vote count, and the count is now compared with the last decision without
-   an adder.
+   an adder. The block then routed with no violation and read +0.110 ns of setup slack at
+   the slow corner and +0.122 ns of hold slack at the fast corner (``signoff sim ...
+   flow``), its worst path running from the state register into the trial sign registers.
 
    A run of the flow took 11 to 18 minutes of CPU on two cores, most of it in detailed
    routing (7 to 15 minutes).
