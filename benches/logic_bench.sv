@@ -161,7 +161,7 @@ module logic_bench;
                "trim_start low, checked before and after a clock edge");
     endtask
 
-    // R2: offsets near the half step and the whole step, then across the range
+    // R2 nearest code, then codes across the range
     task automatic check_nearest_code;
         real fractions [0:5];
         real steps [1:SLICES];
@@ -203,7 +203,7 @@ module logic_bench;
         clear_slices();
     endtask
 
-    // R7: an asymmetric pattern found, read out, fused and held in normal mode
+    // R7 pattern found, read out, fused and held
     task automatic check_readout;
         int pattern [1:SLICES];
         logic [SLICES:1] found_sign;
@@ -288,7 +288,7 @@ module logic_bench;
         clear_slices();
     endtask
 
-    // R6: trimmed thresholds of the outer slices with their noise against the same searches without it
+    // R6 outer slices searched with and without noise
     task automatic check_vote;
         logic [SLICES:1] clean_sign;
         logic [SLICES:1][3:0] clean_mag;
