@@ -22,4 +22,5 @@ export HOLD_SLACK_MARGIN = 0.05
 export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# the platform's decap cells are left out of the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
