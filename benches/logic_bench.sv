@@ -15,6 +15,8 @@ module logic_bench;
     localparam real VOTE_ERROR_LIMIT_MV = 0.5;
     localparam real VOTE_BIAS_LIMIT_MV = 0.15;
     localparam real PROBE_MV = 0.1;
+    localparam real CENTRE_SPAN_MV = 400.0;
+    localparam int CENTRE_STEPS = 24;
     localparam real COMMON_V = 0.7;
     localparam real READOUT_HALF_NS = 10.3;
 
@@ -36,6 +38,7 @@ module logic_bench;
     real                     vinn;
 
     int failures = 0;
+    real centre_mv [1:SLICES];
     int seed = 7;
 
     vanflash_model model (
@@ -102,6 +105,14 @@ module logic_bench;
     task automatic clear_slices;
         for (int k = 1; k <= SLICES; k++)
             place(k, 0.0);
+    endtask
+
+    // one decision at the new input, read before the next one
+    task automatic set_input(real input_mv);
+        @(negedge clk);
+        vinp = COMMON_V + 0.5e-3 * input_mv;
+        vinn = COMMON_V - 0.5e-3 * input_mv;
+        repeat (2) @(negedge clk);
     endtask
 
     task automatic run_search(output logic [SLICES:1] found_sign, output logic [SLICES:1][3:0] found_mag,
@@ -203,6 +214,36 @@ module logic_bench;
         clear_slices();
     endtask
 
+    // normal-mode threshold of each slice at code 0, without offset or noise
+    task automatic find_centres(output int misses);
+        real low_mv;
+        real high_mv;
+        real middle_mv;
+
+        misses = 0;
+        apply_fuse('0);
+        clear_slices();
+        for (int k = 1; k <= SLICES; k++) begin
+            low_mv = -CENTRE_SPAN_MV;
+            high_mv = CENTRE_SPAN_MV;
+            set_input(high_mv);
+            if (d[k] !== 1'b1)
+                misses++;
+            set_input(low_mv);
+            if (d[k] !== 1'b0)
+                misses++;
+            for (int n = 0; n < CENTRE_STEPS; n++) begin
+                middle_mv = 0.5 * (low_mv + high_mv);
+                set_input(middle_mv);
+                if (d[k] === 1'b1)
+                    high_mv = middle_mv;
+                else
+                    low_mv = middle_mv;
+            end
+            centre_mv[k] = 0.5 * (low_mv + high_mv);
+        end
+    endtask
+
     // R7 pattern found, read out, fused and held
     task automatic check_readout;
         int pattern [1:SLICES];
@@ -213,7 +254,6 @@ module logic_bench;
         bit finished;
         int misses;
         real threshold_mv;
-        real probe_mv;
 
         pattern[1] = 1;
         pattern[2] = -3;
@@ -230,6 +270,9 @@ module logic_bench;
         pattern[13] = -8;
         pattern[14] = 6;
         pattern[15] = -14;
+
+        find_centres(misses);
+        report("R7_centre_bisection", misses, 2 * SLICES, "each slice at code 0 gives 1 at +400 mV and 0 at -400 mV");
 
         for (int k = 1; k <= SLICES; k++) begin
             place(k, 0.2 - pattern[k]);
@@ -269,22 +312,17 @@ module logic_bench;
         // each slice just above and just below its trimmed threshold
         misses = 0;
         for (int k = 1; k <= SLICES; k++) begin
-            threshold_mv = 1e3 * (model.tap_v[k] - model.tap_v[16 - k]) + model.offset_mv[k]
-                           + pattern[k] * model.step_mv[k];
-            for (int side = -1; side <= 1; side += 2) begin
-                probe_mv = threshold_mv + side * PROBE_MV;
-                @(negedge clk);
-                vinp = COMMON_V + 0.5e-3 * probe_mv;
-                vinn = COMMON_V - 0.5e-3 * probe_mv;
-                repeat (2) @(negedge clk);
-                if (d[k] !== (side > 0))
-                    misses++;
-            end
+            threshold_mv = centre_mv[k] + model.offset_mv[k] + pattern[k] * model.step_mv[k];
+            set_input(threshold_mv + PROBE_MV);
+            if (d[k] !== 1'b1)
+                misses++;
+            set_input(threshold_mv - PROBE_MV);
+            if (d[k] !== 1'b0)
+                misses++;
         end
         report("R7_trimmed_threshold", misses, 2 * SLICES, $sformatf("probes %.1f mV either side", PROBE_MV));
 
-        vinp = COMMON_V;
-        vinn = COMMON_V;
+        set_input(0.0);
         clear_slices();
     endtask
 
