@@ -1820,27 +1820,27 @@ and bias that it checks are defined in the design review under R6.
      - 0 failures
    * - R2_nearest_code, 150 slice searches
      - 0 failures
-   * - R7_found_code, R7_readout, R7_fused_code, R7_trimmed_threshold
+   * - R7_centre_bisection, R7_found_code, R7_readout, R7_fused_code, R7_trimmed_threshold
      - 0 failures
    * - R6_vote_error, 1600 slice searches
-     - 0.961 mV rms against 0.5 mV, 1 failure
+     - 0.942 mV rms against 0.5 mV, 1 failure
    * - R6_vote_bias, the same searches
      - -0.064 mV against 0.15 mV, 0 failures
    * - reset_unknowns, inputs held at 0 and at 1
      - 0 unknown outputs
 
-The run takes 36 to 48 s of CPU. With the planted fault ``vote_short`` applied to a copy,
-the same bench reads a bias of 0.301 mV and a vote error of 1.042 mV, so 2 failures
+The run takes about 40 s of CPU. With the planted fault ``vote_short`` applied to a copy,
+the same bench reads a bias of 0.262 mV and a vote error of 1.028 mV, so 2 failures
 against 1 without it (``benches/logic.tcl`` run by hand on the patched copy).
 
 Vote error under noise (design review R6, open)
-   With 1.0272 mV rms of decision noise at slices 1 and 15, the vote error is 0.961 mV
+   With 1.0272 mV rms of decision noise at slices 1 and 15, the vote error is 0.942 mV
    against 0.5 mV. Each code boundary is decided by one vote of seven, whose majority acts
    as a comparator with about 0.46 times the decision noise. An offset within that distance
    of a boundary ends a whole step (2.37 mV) away from the noiseless search in a fair share
    of runs, so the rms over evenly spread offsets goes as the square root of that noise
    times the step. Three attempts were run, with VOTES raised by a parameter override in the
-   logic bench by hand: 7 votes gave 0.961 mV, 15 votes 0.793 mV and 31 votes 0.694 mV. The
+   logic bench by hand: 7 votes gave 0.942 mV, 15 votes 0.804 mV and 31 votes 0.683 mV. The
    rule above puts 0.5 mV near 100 votes a step. Every vote is a clock cycle of the search
    in the transistor trim bench, which already runs over its CPU budget, so the search keeps
    seven votes. The mean of the same differences is -0.064 mV, within the 0.15 mV that the
