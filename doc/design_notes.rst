@@ -1835,7 +1835,7 @@ against 1 without it (``benches/logic.tcl`` run by hand on the patched copy).
 
 Vote error under noise (design review R6, open)
    With 1.0272 mV rms of decision noise at slices 1 and 15, the vote error is 0.942 mV
-   against 0.5 mV. Each code boundary is decided by one vote of seven, whose majority acts
+   against 0.5 mV (``signoff sim ... logic``). Each code boundary is decided by one vote of seven, whose majority acts
    as a comparator with about 0.46 times the decision noise. An offset within that distance
    of a boundary ends a whole step (2.37 mV) away from the noiseless search in a fair share
    of runs, so the rms over evenly spread offsets goes as the square root of that noise
@@ -1872,9 +1872,9 @@ Timing at 500 MHz
    The routed block then read +0.071 ns of setup slack at the slow corner in a run by hand
    and -0.067 ns in the first ``signoff sim ... flow``, whose sources differed only in the
    fuse selection written as a conditional operator. The placement moves with such small
-   changes, so the slack must leave room for the spread. Both worst paths decoded the step counter or the vote counter before fanning out to the
-   60 trial registers. The sign step, the bit mask and the last vote cycle are now
-   registers of their own, which gave +0.142 ns of setup and +0.119 ns of hold slack
+   changes, so the slack must leave room for the spread. Both worst paths decoded the step
+   counter or the vote counter before fanning out to the 60 trial registers. The sign step,
+   the bit mask and the last vote cycle are now registers of their own, which gave +0.142 ns of setup and +0.119 ns of hold slack
    (``signoff sim ... flow``). The worst path then ran from a decision input through the
    adder of the vote count, and the count is now compared with the last decision without
    an adder. The block then routed with no violation and read +0.110 ns of setup slack at
@@ -1882,4 +1882,4 @@ Timing at 500 MHz
    flow``), its worst path running from the state register into the trial sign registers.
 
    A run of the flow took 11 to 18 minutes of CPU on two cores, most of it in detailed
-   routing (7 to 15 minutes).
+   routing (6 to 15 minutes).
