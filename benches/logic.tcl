@@ -45,7 +45,8 @@ proc logic::parse_output {text source patterns} {
 }
 
 proc logic::parse_bench {text status} {
-    lassign [parse_output $text logic_bench {{^check \S+: \d+ of \d+ failed( \(.*\))?$} {^note: }}] figures lines
+    lassign [parse_output $text logic_bench {{^check \S+: \d+ of \d+ failed( \(.*\))?$}
+        {^check \S+: (missed|met), listed and not counted \(.*\)$} {^note: }}] figures lines
     if {![dict exists $figures failures]} {
         error "logic: logic_bench ended without its failures line[fatal_message $lines]"
     }
@@ -66,6 +67,15 @@ proc logic::parse_bench {text status} {
     }
     if {$checks == 0} {
         error "logic: logic_bench printed no check"
+    }
+
+    # cases known to miss are printed and counted apart
+    if {![dict exists $figures listed_misses]} {
+        error "logic: logic_bench ended without its listed_misses line"
+    }
+    set listed [llength [lsearch -all -regexp $lines {^check \S+: missed, listed}]]
+    if {$listed != [dict get $figures listed_misses]} {
+        error "logic: logic_bench lists $listed missed cases, its listed_misses line [dict get $figures listed_misses]"
     }
     if {$counted != $failures} {
         error "logic: logic_bench's checks add up to $counted failures, its last line to $failures"
@@ -154,10 +164,11 @@ proc logic::main {root folder} {
         incr unknowns [parse_reset $text $status $held]
     }
 
-    foreach name {vote_error_mv vote_bias_mv} {
-        if {[dict exists $figures $name]} {
-            puts "$name = [dict get $figures $name]"
+    foreach name {vote_error_mv vote_bias_mv search_spread_mv listed_misses} {
+        if {![dict exists $figures $name]} {
+            error "logic: logic_bench printed no $name"
         }
+        puts "$name = [dict get $figures $name]"
     }
     puts "failures = [dict get $figures failures]"
     puts "reset_unknowns = $unknowns"

@@ -48,6 +48,19 @@ test bench-miscounted {checks that do not add up to the last line fail} -body {
     logic::parse_bench [case logic_bench_miscounted.txt] 1
 } -returnCodes error -match glob -result {*add up to 3 failures, its last line to 2*}
 
+test bench-listed {a listed miss is printed apart and leaves the count alone} -body {
+    set figures [logic::parse_bench [case logic_bench_listed.txt] 0]
+    list [dict get $figures failures] [dict get $figures listed_misses] [dict get $figures search_spread_mv] [dict get $figures vote_error_mv]
+} -result {0 1 0.942 0.471}
+
+test bench-listed-miscounted {listed misses that do not match their line fail} -body {
+    logic::parse_bench [case logic_bench_listed_miscounted.txt] 0
+} -returnCodes error -match glob -result {*lists 1 missed cases, its listed_misses line 0*}
+
+test bench-no-listed-line {a run without its listed_misses line fails} -body {
+    logic::parse_bench [string map {"listed_misses = 1\n" ""} [case logic_bench_listed.txt]] 0
+} -returnCodes error -match glob -result {*without its listed_misses line*}
+
 test bench-empty {no output fails} -body {
     logic::parse_bench "" 0
 } -returnCodes error -match glob -result {*without its failures line*}
