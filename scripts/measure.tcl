@@ -298,8 +298,9 @@ proc measure::bisect_next {state} {
 
 # the decision of a cycle from bisect_next; x is a level between 0 and 1, which leaves the
 # previous decision unknown, so a preset cycle follows. A probe left undecided twice lies
-# within the comparator's metastable window, so the search ends there.
-proc measure::bisect_record {state kind decision {retries 3}} {
+# within the comparator's metastable window, so the search ends there. A preset that misses
+# doubles its margin, five times at most, which reaches a threshold some 250 mV from the window.
+proc measure::bisect_record {state kind decision {retries 5}} {
     if {$kind ni {preset probe}} {
         error "measure: cycle kind '$kind' is not preset or probe"
     }
