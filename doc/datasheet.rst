@@ -553,12 +553,13 @@ Readout format
 ~~~~~~~~~~~~~~
 
 readout_load and readout_clk come from the tester and need no relation to clk. The logic
-samples both through two flip-flops on clk, so each high and each low level must last at
-least three clk cycles (6 ns at 500 MHz). While readout_load is high and trim_done is
-asserted, the found codes of all fifteen slices are captured, and a load while trim_done
-is low leaves the register as it was. After the load has fallen, every rising edge of
-readout_clk shifts the next bit onto readout_data within three clk cycles, where it stays
-until the next rising edge. The first rising edge brings bit 1, so the tester takes each
+samples both through two flip-flops on clk and uses readout_clk only as a strobe whose
+rising edge it detects. readout_load must stay high for at least three clk cycles while
+trim_done is asserted, and then low for at least three cycles before the first rising
+edge of readout_clk. Each high and each low level of readout_clk must last at least five
+clk cycles (10 ns at 500 MHz). A load while trim_done is low leaves the register as it
+was. Every rising edge of readout_clk shifts the next bit onto readout_data within five
+clk cycles, where it stays until the next rising edge. The first rising edge brings bit 1, so the tester takes each
 bit before it raises readout_clk again. The 75 bits leave slice by slice, slice 1 first,
 and within a slice the sign comes first and then mag[3] down to mag[0].
 
