@@ -484,6 +484,17 @@ delay against overdrive of slices 1, 8 and 15 from the model bench's runs at tt,
 and ff_hot, and the script stops with the missing folder named when those runs are
 absent.
 
+.. image:: datasheet_delay.png
+
+The delay plot was made from ``signoff sim signoff/vanflash.toml model --corner
+tt,ss_cold,ff_hot`` on 21 December 2026, with the extracted slices held on the whole
+ladder, each corner at its own supply and temperature (ss_cold at -40 C, ff_hot at 85 C).
+Each point is the slower of the rising and falling decision at code 0 after the opposite
+decision, plus the clock tree's own delay from a run of the tree alone. The full codes and
+ss_cold at 85 C, where the delay row finds its worst figure (1.1133 ns), are not in it. At
+10 mV the model bench reads 0.56 ns at tt, 0.81 to 0.83 ns at ss_cold and 0.54 to 0.55 ns
+at ff_hot.
+
 Trim search
 -----------
 
