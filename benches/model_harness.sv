@@ -81,8 +81,8 @@ module model_harness;
                 if (decision !== 1'b0) begin
                     misses++;
                     margin = 2.0 * margin;
-                    if (misses > 3)
-                        $fatal(1, "model_harness: slice %0d gave %b on its preset four times", k, decision);
+                    if (misses > 5)
+                        $fatal(1, "model_harness: slice %0d gave %b on its preset six times", k, decision);
                 end
                 last = decision;
                 continue;

@@ -1848,6 +1848,17 @@ Bench cost
    5.5 to the whole quantizer and a quarter to the draws in Icarus (times of the run's
    files). The tree run itself takes about a quarter of a minute.
 
+Presets too short for a planted tap pair
+   With the planted fault ``tap_pair`` applied to a copy, the held slices read offsets of
+   +75.9 mV at slice 1, -1.1 mV at slice 8 and -78.4 mV at slice 15 (``signoff sim ...
+   model``, tt). The bench then stopped twice on a preset, first in the transistor
+   bisection and then in the model's, because a missed preset doubled its margin only three
+   times, up to 64 mV beyond a 4 mV window. Both now double it five times. The harness
+   part, rerun by hand on that run's parameter file, puts the model's thresholds of slices
+   1 and 15 at -202.6 and +200.9 mV, against -279.9 and +277.6 mV without the fault. The
+   conversion row catches the same fault with 53 wrong codes at tt (``signoff sim ...
+   conversion``, on the patched copy).
+
 Trim logic
 ----------
 

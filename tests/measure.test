@@ -285,6 +285,16 @@ test bisect-11 {a preset that never takes fails} -body {
     remembering 3.3 0.0 0.0 0 1
 } -returnCodes error -match glob -result {*preset gave 1*}
 
+test bisect-11a {a threshold 150 below a window of 8 is found after its preset misses four times} -body {
+    lassign [remembering -150.0 0.0 0.0 0] found
+    close_to $found -150.0 0.125
+} -result 1
+
+test bisect-11b {the same threshold above the window is found with a preset of 1} -body {
+    lassign [remembering 150.0 0.0 0.0 1] found
+    close_to $found 150.0 0.125
+} -result 1
+
 test bisect-12 {a level between 0 and 1 is followed by a preset} -body {
     set state [measure::bisect_start 0 8 0.25 0]
     set state [measure::bisect_record $state preset 0]
