@@ -148,7 +148,8 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from the CI run of 21 December 2026 (``signoff run`` of
-``signoff/vanflash.toml`` and ``signoff/slice.toml`` on a clean clone of commit 1f45f2d).
+``signoff/vanflash.toml`` and ``signoff/slice.toml`` on a clean clone of commit 47f5f9b).
+The rows that an earlier run that day (commit 1f45f2d) also held gave the same figures.
 Min and max are taken over the three corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and
 -40 C with slow passives, ff_hot at 1.32 V and 85 C with fast passives), over both
 temperature ends where a row runs at -40 and 85 C, and over the 20 fixed-seed mismatch
@@ -398,61 +399,70 @@ design's own allocations and not limits of the specification.
      - schematic (ladder alone)
      - met
    * - Model thresholds against the transistors, slices 1, 8 and 15 (tt)
-     - not run in the recorded CI run
-     - not run in the recorded CI run
-     - not run in the recorded CI run
+     - 1.0
+     - 1.0
+     - 1.0
      - mV
      - at most 2
      - model and extracted
-     - not run
+     - met
    * - DNL after trim over mismatch (stretch, tt)
-     - not run in the recorded CI run
-     - not run in the recorded CI run
-     - not run in the recorded CI run
+     - 0.094
+     - 0.094
+     - 0.094
      - LSB
      - none
      - model
-     - not run
+     - reported
    * - Logic bench failures
-     - not run in the recorded CI run
-     - not run in the recorded CI run
-     - not run in the recorded CI run
+     - 0
+     - 0
+     - 0
      - checks
      - 0
      - model with the RTL
-     - not run
+     - met
    * - Unknown outputs after reset
-     - not run in the recorded CI run
-     - not run in the recorded CI run
-     - not run in the recorded CI run
+     - 0
+     - 0
+     - 0
      - outputs
      - 0
      - RTL
-     - not run
+     - met
    * - Route violations of trim_search in the stock flow
-     - not run in the recorded CI run
-     - not run in the recorded CI run
-     - not run in the recorded CI run
+     - 0
+     - 0
+     - 0
      - markers
      - 0
      - routed
-     - not run
+     - met
    * - Setup slack, slow and fast Liberty with a 5 % derate
-     - not run in the recorded CI run
-     - not run in the recorded CI run
-     - not run in the recorded CI run
+     - +0.110
+     - +0.110
+     - +0.110
      - ns
      - at least 0
      - routed
-     - not run
+     - met
    * - Hold slack, slow and fast Liberty with a 5 % derate
-     - not run in the recorded CI run
-     - not run in the recorded CI run
-     - not run in the recorded CI run
+     - +0.122
+     - +0.122
+     - +0.122
      - ns
      - at least 0
      - routed
-     - not run
+     - met
+
+The model row bisects slices 1, 8 and 15 to 0.25 mV in the model, whose parameters come
+from block runs at the same corner, and in the whole quantizer in transistors. Run by hand
+at ss_cold and ff_hot (``signoff sim``), the same bench read 2.0 and 1.0 mV. DNL is the
+worst over 200 mismatch draws in the model, each trimmed by the search running on the model.
+The logic bench counts its failed checks. It also prints the spread of the trimmed
+threshold under 1.0272 mV rms of decision noise, 0.942 mV rms, as a listed miss against
+0.5 mV that it does not count, while the vote's own error reads 0.483 mV against 0.5 mV.
+The slack figures are the worst over the flow's slow and fast Liberty corners.
 
 The trim rows come from the trim bench, which holds slices 1, 8 and 15 with their muxes on
 the whole ladder, runs the search in the cosimulated logic at 27 C and 1.2 V and then
@@ -605,8 +615,8 @@ Model for loop simulation
 
 ``model/vanflash_model.sv`` (module ``vanflash_model``) is a real-number SystemVerilog
 model of the quantizer for loop simulations in Icarus 13 with ``-g2012``. It carries each
-slice's offset, trim step, input-referred noise, memory and delay against overdrive, and
-the ladder's tap voltages.
+slice's offset, trim step, input-referred noise, memory, share of the other slices' kick
+on the shared input pair and delay against overdrive, and the ladder's tap voltages.
 
 .. list-table::
    :header-rows: 1
@@ -636,7 +646,9 @@ the ladder's tap voltages.
 
 The parameters are read at time 0 from the file named by ``+model_parameters=PATH``, one
 ``name value`` pair a line, with ``#`` starting a comment. The model bench measures them at
-a corner from block runs (the ladder alone and the comparator alone) and writes the file
+a corner from block runs (the ladder alone, slices 1, 8 and 15 held on the whole ladder,
+those slices sharing an input pair with aggressor slices, and the clock tree alone; the
+slices between are interpolated in their distance from the centre) and writes the file
 into its run folder, so a loop simulation at that corner takes the file from there. A
 missing file, a missing or unknown name or a value that is not a number ends the run with
 ``$fatal``.
@@ -661,20 +673,23 @@ missing file, a missing or unknown name or a value that is not a number ends the
      - input-referred rms noise (mV)
    * - memory_mv_k
      - threshold after a decision of 1 less that after a 0 (mV)
+   * - share_mv_k
+     - threshold shift from the other fourteen slices' kick on the shared input pair, in
+       normal mode only (mV)
    * - overdrive_mv_1 .. overdrive_mv_5
      - overdrives of the delay table (mV)
    * - delay_ns_k_i
      - clock edge to d or db of slice k at overdrive i (ns)
 
 In normal mode slice k decides on vinp - vinn against its tap difference plus
-offset_mv_k, the signed code times step_mv_k, memory_mv_k after a decision of 1, and
-noise. While trim_en is high its input is its own tap difference, and half of step_mv_k
+offset_mv_k, the signed code times step_mv_k, memory_mv_k after a decision of 1,
+share_mv_k and noise. While trim_en is high its input is its own tap difference, and half of step_mv_k
 is added against the direction of the sign, as the trim array does. Noise is drawn with
 ``$dist_normal`` once per decision and slice, from the seed given by ``+model_seed=N``
 (1 by default), so the same seed gives the same noise.
 
 After time 0 the per-slice parameters sit in real arrays indexed 1 to 15
-(``offset_mv``, ``step_mv``, ``noise_mv`` and ``memory_mv``). A testbench may overwrite
+(``offset_mv``, ``step_mv``, ``noise_mv``, ``memory_mv`` and ``share_mv``). A testbench may overwrite
 them by hierarchical reference once time has advanced, and the model uses the new values
 from the next clock edge. This is how a mismatch sample or a planted offset is set in a
 loop simulation.

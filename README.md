@@ -26,7 +26,9 @@ slice's code by majority vote. The macro uses sg13_lv devices only, at 1.08 to 1
 A slice is the comparator, its trim array and its latch (`xschem/slice.sch`). It is drawn in
 Magic by `layout/slice.tcl`, and every macro bench but the noise bench simulates its extracted
 netlist in all fifteen places. The macro is `spice/vanflash.spice`. The leaf cells are xschem
-schematics in `xschem/`, and the trim search is `rtl/trim_search.sv`.
+schematics in `xschem/`, and the trim search with its serial readout is `rtl/trim_search.sv`.
+The real-number model for loop simulations is `model/vanflash_model.sv`, and the datasheet,
+with the tester procedure and the readout format, is `doc/datasheet.rst`.
 
 ## Results
 
@@ -34,12 +36,13 @@ Every figure below comes from the run named beside it. "Extracted" means the dra
 extracted netlist in all fifteen places, with the macro's wires, wells and clock tree as
 estimated loads in `spice/vanflash.spice`. The noise bench holds dip and din by sources, so it
 simulates the comparator, trim array and latch schematics with the drawn slice's extracted
-wiring per net lumped to ground. CI means `signoff run` in a CI run on a clean clone on
-21 December 2026 (`.ci/run`), on the second drawing of the slice. That run ended in SIGNOFF
-OPEN for the slice and SIGNOFF FAIL for the macro, because the drift row, missed by one
-sample, was not yet listed. It was then listed, and a second clean-clone run was made on
-that commit (see the end of this section). Rows not met stand in `signoff/pending` with
-their attempts, and the design notes hold the causes.
+wiring per net lumped to ground. CI means `signoff run` in the CI run on a clean clone of
+47f5f9b on 21 December 2026 (`.ci/run`), on the second drawing of the slice. It ended in
+SIGNOFF OPEN for both the slice and the macro, and every figure that the earlier clean-clone
+run of that day (on 1f45f2d) also gave came out the same. Rows not met stand in
+`signoff/pending` with their attempts, and the design notes hold the causes. signoff's own
+tables (`spec/table.md`, `spec/values.csv`) label the macro's figures "schematic" although
+its runs simulate the extracted slice, so the view is given here row by row.
 
 | Row | Limit | Worst figure | View | Run | Status |
 |---|---|---|---|---|---|
@@ -68,8 +71,26 @@ their attempts, and the design notes hold the causes.
 | Noise at the centre slice (stretch) | at most 0.8 mV rms | 0.8174 mV rms (tt) | schematic with extracted wiring | CI | missed |
 | Clock pin to code at 700 MHz (stretch) | at most 0.55 ns | 0.6063 ns (tt) | extracted | CI | missed |
 
-The model, its agreement row and DNL, the logic bench, the reset test and the flow rows are
-not built yet, and stand in `signoff/pending` with the trim readout and two planted faults.
+| Row | Limit | Figure | View | Run | Status |
+|---|---|---|---|---|---|
+| Model thresholds against the whole quantizer, slices 1, 8 and 15 | at most 2 mV | 1.0 mV (tt) | model against extracted | CI | met |
+| DNL after trim over 200 mismatch draws (stretch) | reported | 0.094 LSB (tt) | model | CI | reported |
+| Logic bench failures (R2, R6, R7, fuse passthrough) | 0 checks | 0 | model with the RTL | CI | met, with one listed miss (below) |
+| Unknown outputs after reset | 0 | 0 | RTL | CI | met |
+| Route violations, stock flow | 0 markers | 0 | routed | CI | met |
+| Setup slack, slow and fast Liberty with a 5% derate | at least 0 ns | +0.110 ns (slow) | routed | CI | met |
+| Hold slack, slow and fast Liberty with a 5% derate | at least 0 ns | +0.122 ns (fast) | routed | CI | met |
+
+The model bench takes every parameter of the model from block runs at the corner and
+compares the model's thresholds with the whole quantizer's in transistors. Run at the other
+two corners by hand (`signoff sim`), it read 2.0 mV at ss_cold and 1.0 mV at ff_hot, and a
+DNL of 0.163 and 0.131 LSB. The logic bench judges the vote under 1.0272 mV rms of noise by
+its own transition, 0.483 mV against 0.5 mV. The spread of the trimmed threshold over the
+same noise, 0.942 mV rms against the same 0.5 mV, is printed as a listed miss and stands in
+`signoff/pending` (design notes, Trim logic). The planted tap pair at three quarters of the
+signal pair's width gives 53 wrong codes in the conversion row at tt and moves the model's
+outer thresholds to -202.6 and +200.9 mV, and the vote decided one vote short gives two
+failures in the logic bench. CI counts both as caught.
 
 The drawn slice (`signoff/slice.toml`, CI run above):
 
@@ -83,8 +104,11 @@ The drawn slice (`signoff/slice.toml`, CI run above):
 
 ![slice layout](doc/slice_layout.png)
 
-The second clean-clone run, on the commit that listed the drift row, ended in SIGNOFF OPEN
-for both the slice and the macro, in 67 minutes and 417 core-minutes.
+`signoff run signoff/slice.toml --release` was tried once, on a clean clone of 951fb27. Its
+last line was `SIGNOFF FAIL slice (not signed off): 4 passed; failed: spec, faults; not
+applicable: lef, rebuilt, goals`, because the slice delay row and its fault are open. The
+macro's release run was not made, since it costs a whole CI run and its open rows would fail
+it in the same way.
 
 ## Getting started
 
@@ -96,7 +120,9 @@ On a machine with the tools below:
 `make kickback` runs the whole-quantizer trim bench at tt (design review R3),
 `make conversion-ss-cold` the conversion bench at ss_cold (R4), `make layout-plot` redraws the
 slice's picture, and `make crossed` runs each block's shortest bench at the crossed corners of
-`corners/crossed.toml`. None of these is part of CI.
+`corners/crossed.toml`. `make model`, `make logic` and `make flow` run the model, logic and
+flow benches alone, and `make datasheet-plots DATASHEET_BUILD=DIR` redraws the datasheet's
+curves from a build folder (ImageMagick, outside CI). None of these is part of CI.
 
 ## Tools
 
@@ -108,6 +134,9 @@ slice's picture, and `make crossed` runs each block's shortest bench at the cros
 | KLayout's Python module | the rppd marker that Magic leaves out of the GDS (`layout/extblock.py`), and the slice's picture |
 | ngspice 45 with the IHP SG13G2 models | every simulation |
 | Verilator (through `ngspice vlnggen`) | the trim search inside ngspice's d_cosim |
+| Icarus Verilog 13 | the model, the logic bench and the reset test |
+| OpenROAD-flow-scripts with Yosys (read_slang) and OpenROAD | the trim search through the kit's stock flow (`flow/`) |
+| ImageMagick | the datasheet's plots, outside CI |
 | Tcl 8.6 with tcltest | benches, measurements and their tests |
 
 The project needs `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -120,22 +149,27 @@ each, and the Makefile checks the order of the generated port list.
 
 ## CI cost
 
-The whole `.ci/run` on a clean clone on this machine (8 cores) on 21 December 2026 took
-73 minutes and 450 core-minutes (user and system time of the run), against the 200
-core-minute budget, so the cost stands in `signoff/pending`. The run before the bisection
-change took 519 core-minutes. The table gives each bench's time from its run folders (the
-time from a run's first file to its last, one core each, eight runs sharing the cores; the
-last ten minutes shared the machine with a second CI run):
+The whole `.ci/run` on a clean clone of 47f5f9b on this machine (8 cores) on 21 December 2026
+took 88 minutes and 516 core-minutes (user and system time of the run), against the 200
+core-minute budget, so the cost stands in `signoff/pending`. Its last 25 minutes shared the
+machine with other runs of up to eight simulations, which lengthened the wall time but not
+the core-minutes. The run before the model, logic and flow benches took 417 core-minutes.
+The table gives each bench's time from its run folders (the time from a run's first file to
+its last, eight runs sharing the cores):
 
 | Bench | Runs at tt, ss_cold, ff_hot | Minutes a run | Minutes a CI run |
 |---|---|---|---|
-| trim | 20, 20, 20 | about 5 | 301 |
-| kickback | 1, 1, 1 | 23 to 26 | 74 |
-| staircase | 1, 1, 1 | about 8 | 24 |
-| delay | 3, 2, 2 | about 3 | 21 |
-| conversion | 1, 1, 0 | about 9.5 | 19 |
-| noise | 3, 2, 2 | under 1 | 5.5 |
+| trim | 20, 20, 20 | 3.6 to 8.1 | 311 |
+| kickback | 1, 1, 1 | 22 to 25 | 69 |
+| staircase | 1, 1, 1 | about 9.5 | 28 |
+| delay | 3, 2, 2 | 2 to 5 | 27 |
+| conversion | 1, 1, 0 | about 10 | 20 |
+| model | 1, 0, 0 | 15 | 15 |
+| flow (two cores) | 1 | 7.2 | about 14 |
+| noise | 3, 2, 2 | about 1 | 7 |
+| logic | 1 | 4.5 | 4.5 |
 | ladder | 1, 1, 1 | under 0.1 | 0 |
+| faults tap_pair (conversion at tt) and vote_short (logic) | | 8.8 and 4.8 | 14 |
 | slice configuration, its bench and two faults | | | about 17 |
 
 The trim bench holds slices 1, 8 and 15 with the whole ladder, runs the trim search through
