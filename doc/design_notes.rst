@@ -718,6 +718,18 @@ Offsets and drift on the second drawing (open)
    latch, which makes it the first suspect, and M18 and M19 back at 6 um is the next
    attempt. Both rows stand in the open items.
 
+   That attempt was drawn in a copy of the slice (DRC and LVS clean, 3169.9 um2) and run
+   with ``signoff sim ... trim --samples 11`` at tt and ff_hot. Over samples 1 to 11 the
+   worst drift fell from 7.656 mV (sample 11) to 5.906 mV at tt and 6.344 mV at ff_hot (both
+   sample 6), with sample 11 at 3.719 mV. The untrimmed sigma over the same samples moved
+   from 6.56, 10.13 and 8.51 mV to 7.42, 8.66 and 7.07 mV at tt (slices 1, 8 and 15), and
+   from 8.23, 12.57 and 11.15 mV to 10.57, 11.39 and 8.72 mV at ff_hot, so the offsets did
+   not come down as a whole. The delay bench read 1.1944 ns at ss_cold and 85 C against
+   1.1133 ns at 5 um, and the outer thresholds were unchanged at 2.375 mV at ff_hot and
+   85 C (``signoff sim ... delay``, ss_cold and ff_hot). The change was not kept, because it
+   costs 81 ps on the delay row, which is open already, and its drift margin over 20 samples
+   and at ss_cold was not run.
+
 Outer thresholds on the second drawing (open)
    With the second drawing in all fifteen places and the delay bench's clock loads taken
    from its extraction (clk 9.3 fF, clkb 20.0 fF), slices 1 and 15 at code 0 sit 2.125 and
