@@ -151,7 +151,7 @@ each, and the Makefile checks the order of the generated port list.
 
 The whole `.ci/run` on a clean clone of 47f5f9b on this machine (8 cores) on 21 December 2026
 took 88 minutes and 516 core-minutes (user and system time of the run), against the 200
-core-minute budget, so the cost stands in `signoff/pending`. Its last 25 minutes shared the
+core-minute budget, so the cost stands in `signoff/pending`. About its last 20 minutes shared the
 machine with other runs of up to four simulations, which lengthened the wall time but not
 the core-minutes. The run before the model, logic and flow benches took 417 core-minutes.
 The table gives each bench's time from its run folders (the time from a run's first file to
