@@ -156,8 +156,12 @@ temperature ends where a row runs at -40 and 85 C, and over the 20 fixed-seed mi
 samples where a row has samples. Typ is the tt figure, given at -40 and 85 C where the
 row runs at both ends, and as the median of the 20 samples where it has samples.
 "Extracted" means the drawn slice's extracted netlist in all fifteen places with the
-macro's wiring estimated. The noise and gain rows hold dip and din by sources, so they
-simulate the slice's schematics with its extracted wiring lumped to ground. The run's own
+macro's wiring estimated. Each of d and db drives one 2 um / 0.13 um sg13_lv NMOS gate and
+15 fF of wiring in every figure. A heavier load lengthens the clock-to-code delay. The noise
+and gain rows hold dip and din by sources, so they simulate the slice's schematics with its
+extracted wiring lumped to ground. The noise rows hold dip and din at their mean level over
+the integration phase, from clk at half the supply to take-over, and add the reset and latch
+terms to the integration term in rss. The run's own
 table labels every figure of the macro as schematic, because its configuration is of kind
 models, while its netlists hold the extracted slice. Limits marked "budget" are the
 design's own allocations and not limits of the specification.
