@@ -8,7 +8,7 @@ COSIM := build/cosim/trim_search_cosim.so
 RTL := rtl/trim_search.sv rtl/trim_search_cosim.sv
 SEQUENCES := tests/cases/staircase.spice tests/cases/conversion.spice
 
-.PHONY: all build netlists cosim conversion test unit signoff kickback model conversion-ss-cold crossed clean
+.PHONY: all build netlists cosim conversion test unit signoff kickback whole-trim model conversion-ss-cold crossed clean
 
 all: build conversion
 
@@ -55,6 +55,11 @@ signoff: build
 # in normal mode against the trim bench's three slices, at typical
 kickback: build
 	signoff sim $(CONFIG) kickback --corner tt
+
+# the whole quantizer's threshold error after its own search over the specification's 20
+# mismatch samples at 27 C and 1.2 V; CI runs the first three. Hours of CPU, so outside CI
+whole-trim: build
+	signoff sim $(CONFIG) whole_trim --corner tt --samples 20 --out build/whole_trim
 
 # the model against the whole quantizer at typical, with DNL over mismatch draws; phony,
 # since a folder shares its name

@@ -431,6 +431,24 @@ proc trim::threshold_pairs {sources expected {window 4e-3} {step 0.25e-3}} {
     list $after_zero $after_one
 }
 
+# the worst signed error of thresholds after a 0 and after a 1, each a dict k -> volts,
+# against the ideal (k - 8) x 40 mV; both dicts must hold the same slices
+proc trim::worst_error {after_zero after_one} {
+    if {[lsort [dict keys $after_zero]] ne [lsort [dict keys $after_one]] || [dict size $after_zero] == 0} {
+        error "the thresholds after a 0 and after a 1 hold different or no slices"
+    }
+    set errors {}
+    dict for {k zero} $after_zero {
+        foreach value [list $zero [dict get $after_one $k]] {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                error "slice $k has no threshold: '$value'"
+            }
+            lappend errors [expr {$value - [ideal $k]}]
+        }
+    }
+    lindex [measure::worst $errors] 0
+}
+
 # the search, then the tester's order: read the codes, fuse them, leave trim mode.
 # Five steps of a settling cycle and seven votes end 41 cycles after trim_start, so the
 # transient runs on without pausing and trim_done is read once.

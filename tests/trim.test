@@ -108,6 +108,24 @@ test condition-2 {a restart left at another temperature fails} -body {
 
 # mismatch draw and deck lines
 
+test worst-1 {the worst error is the largest either side of the ideal, after a 0 or after a 1} -body {
+    list [trim::worst_error {1 -0.2765 15 0.2790} {1 -0.2790 15 0.2810}] \
+        [trim::worst_error {1 -0.2790 15 0.2755} {1 -0.2775 15 0.2790}] \
+        [trim::worst_error {8 0.0 1 -0.2800} {1 -0.2800 8 0.0046}]
+} -match glob -result {0.0035* -0.0045* 0.0046*}
+
+test worst-2 {a slice missing from one side, or a threshold that is no number, fails} -body {
+    list [catch {trim::worst_error {1 -0.28 15 0.28} {1 -0.28}} message] $message \
+        [catch {trim::worst_error {1 -0.28} {1 nan}} message] $message \
+        [catch {trim::worst_error {1 -0.28x} {1 -0.28}} message] $message \
+        [catch {trim::worst_error {} {}}]
+} -result {1 {the thresholds after a 0 and after a 1 hold different or no slices} 1 {slice 1 has no threshold: 'nan'} 1 {slice 1 has no threshold: '-0.28x'} 1}
+
+test lines-5 {the whole quantizer's deck takes the shared input pair through 100 ohm} -body {
+    lassign [trim::whole_lines header.spice cells.spice] lines saved
+    list [lsearch -all -inline -glob $lines "rin*"] [llength [lsearch -all -inline -glob $lines "xload_d_*"]] [lindex $saved end]
+} -result {{{rinp vinp_source vinp 100} {rinn vinn_source vinn 100}} 15 v(d_15)}
+
 test draw-1 {the drawn offsets are read back per device} -body {
     set fake::drawn {1 -3.5e-04 15 2.25e-03}
     trim::draw {{xslice_1.xcomparator.xm1 sg13_lv_nmos} {xslice_15.xcomparator.xm1 sg13_lv_nmos}}
