@@ -587,6 +587,100 @@ Whole quantizer against three slices (open)
    isolating the comparator inputs from the shared lines (a sampling mux or a preamplifier),
    which changes the architecture and needs its review.
 
+Threshold error after the search, in the whole quantizer
+   The trim bench gives each of its three slices an input pair of its own, so its threshold
+   error leaves out the other fourteen slices' kick on the shared input lines. Measured at the
+   whole quantizer's shared vinp and vinn after its own search (whole-trim bench, tt, 27 C and
+   1.2 V, ``signoff sim ... whole_trim --samples 3``), the comparator with its kick dummies at
+   1 um read 3.375, 3.875 and 4.625 mV in samples 1 to 3 against the 4 mV of the specification,
+   where the trim bench read at most 2.625 mV. Without mismatch (development copy of the
+   whole-trim bench, sample 0) slices 1, 8 and 15 read +1.125, -1.125 and -3.625 mV after a 0
+   at tt, +1.625, -1.125 and -3.875 mV on the ss models and +0.625, -1.375 and -3.375 mV on the
+   ff models, both at 27 C and 1.2 V: a part common to all three slices, which the three-slice
+   bench shows too, and a part in proportion to k - 8 that pulls the outer thresholds in by
+   about 2.3 mV.
+
+   The proportional part is the edge kick. At the rising edge the quad devices leave triode
+   and give back channel charge in proportion to their gate overdrive, so the higher line of
+   the pair rises further and the input is widened. The dummies M9 to M12 take back a charge
+   that follows the gate level too, and at 1 um they balanced one slice behind its own mux;
+   on the shared lines fifteen slices add behind 100 ohm. Three attempts, each in development
+   copies of the whole-trim bench with devices added to the extracted slice by hand and judged
+   without mismatch, since an added device changes the mismatch draw of every later one:
+
+   .. list-table:: Whole quantizer after its own search, sample 0, tt, 27 C and 1.2 V (mV, after a 0)
+      :header-rows: 1
+
+      * - Comparator
+        - Slice 1
+        - Slice 8
+        - Slice 15
+        - Worst, after a 0 or a 1
+      * - dummies 1 um, as drawn before
+        - +1.125
+        - -1.125
+        - -3.625
+        - 3.875
+      * - linear cross capacitors of 8 fF from each input to the opposite drain node (ideal)
+        - +1.375
+        - -1.625
+        - -5.375
+        - 5.375
+      * - the same at 12 fF
+        - +0.625
+        - -2.125
+        - -5.125
+        - 5.375
+      * - xp and xn pulled to vss by a 1 um NMOS on clkb
+        - +0.875
+        - -1.375
+        - -3.625
+        - 3.875
+      * - the same at 3 um
+        - +0.625
+        - -1.375
+        - -4.125
+        - 4.125
+      * - dummies 0.7 um
+        - +2.625
+        - -1.125
+        - -5.375
+        - 5.375
+      * - dummies 1.5 um
+        - -0.875
+        - -1.125
+        - -1.625
+        - 1.625
+      * - dummies 2 um
+        - -2.375
+        - -1.125
+        - +0.125
+        - 2.375
+
+   The cross capacitors turn the decision kick into a common one, yet the ends moved further
+   in, so the decision kick was not what pulled them. Resetting the drain nodes at the falling
+   edge finishes the reset kick early and changed nothing, so its remainder at the next edge
+   was not the cause either. The dummies' width moves the ends by about 4 mV per micron at
+   each end and leaves slice 8 where it was, which places the cause in the level-dependent
+   edge charge. At 1.5 um the ss and ff models at 27 C and 1.2 V read 1.875 and 1.625 mV
+   without mismatch, against 4.375 and 3.375 mV at 1 um.
+
+   The kickback bench at ss_cold (1.08 V and -40 C) then read a mode shift of 1.0, 1.0 and
+   1.5 mV and a mode error of 1.375, 1.875 and 1.625 mV with dummies of 1.25, 1.35 and 1.5 um
+   (``signoff sim ... kickback --corner ss_cold``, each width drawn), against 1 mV for both
+   (design review R3). With them at 1 um the same bench read 1.0 and 0.875 mV, so the mode
+   error at ss_cold, met before, is now missed. At ss_cold slice 1 sits 1.875 mV below its
+   ideal in the three-slice circuit as well, so that miss is the slice's own normal-mode error
+   at code 0. The whole-trim bench read 2.625 to 3.375 mV (1.25 um), 2.375 to 3.125 mV
+   (1.35 um) and 1.875 to 2.625 mV (1.5 um) in samples 1 to 3. The dummies are drawn at
+   1.35 um, the widest that keeps the mode shift at ss_cold within its 1 mV. With them the
+   kickback bench reads a shift of 1.0 and 3.5 mV and a mode error of 2.25 and 5.625 mV at tt
+   and ff_hot, against 2.5 and 4.5 mV and 3.25 and 7.0 mV at 1 um, and the outer thresholds
+   within 1.5, 1.875 and 2.125 mV of +-280 mV at tt, ss_cold and ff_hot (``signoff sim ...
+   kickback``, each corner). At ff_hot, 1.32 V and 85 C, slices 1 and 15 still sit +2.375 and
+   -5.625 mV from their ideal after the search, so the edge charge that the dummies cancel at
+   27 C and 1.2 V is only part of the kick there.
+
 The estimated well loads of the mux now sit in the level above (``spice/vanflash.spice``
 and the trim bench): 5 fF on each line and 12 fF on each tap for every mux.
 

@@ -150,3 +150,8 @@ corner made for the review.
      - high
      - The tap pair passes through its own always-on copy of the mux's boosted switch, so both pairs are kicked through the same impedance.
      - Kickback bench (``outer_threshold`` at every corner, -40 and 85 C) and the delay bench (``threshold_outer``).
+   * - V9
+     - The trim bench gives each slice its own input pair; at the whole quantizer's shared inputs the error after the search read 4.625 mV.
+     - high
+     - Kick dummies widened to 1.35 um.
+     - Whole-trim bench (``threshold_error_whole``).

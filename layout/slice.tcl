@@ -9,10 +9,10 @@ set devices {
     c_m6    {nmos 3.0  0.13 2  {xn din xn}          clk}
     c_m7    {pmos 1.0  0.13 2  {vdd dip vdd}        clk}
     c_m8    {pmos 1.0  0.13 2  {vdd din vdd}        clk}
-    c_m9    {nmos 1.0  1.0  1  {nd nd}               inp}
-    c_m10   {nmos 1.0  1.0  1  {nd nd}               inn}
-    c_m11   {nmos 1.0  1.0  1  {nd nd}               refp}
-    c_m12   {nmos 1.0  1.0  1  {nd nd}               refn}
+    c_m9    {nmos 1.35 1.0  1  {nd nd}               inp}
+    c_m10   {nmos 1.35 1.0  1  {nd nd}               inn}
+    c_m11   {nmos 1.35 1.0  1  {nd nd}               refp}
+    c_m12   {nmos 1.35 1.0  1  {nd nd}               refn}
     c_r1    {rppd 0.5  1.7  1  {clkb nd}             {}}
     c_m13   {pmos 2.0  0.13 4  {tl vdd tl vdd tl}    clkb}
     c_m14   {pmos 3.0  0.2  1  {outp tl}             outn}

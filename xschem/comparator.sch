@@ -133,25 +133,25 @@ C {lab_pin.sym} 720 430 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 720 400 0 0 {name=l76 lab=vss}
 T {as m29} 840 390 0 0 0.2 0.2 {}
 T {kick neutralisation} 1700 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -600 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -600 0 0 {name=M9 l=1u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -630 0 0 {name=l77 lab=nd}
 C {lab_pin.sym} 1680 -600 0 0 {name=l78 lab=inp}
 C {lab_pin.sym} 1720 -570 0 0 {name=l79 lab=nd}
 C {lab_pin.sym} 1720 -600 0 0 {name=l80 lab=vss}
-T {one third of the quad charge, sign of the kick reversed by clkb} 1840 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sign of the kick reversed by clkb; 1.35 um, so that the fifteen slices' level-dependent edge kick on the shared input lines nearly cancels} 1840 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=M10 l=1u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -530 0 0 {name=l81 lab=nd}
 C {lab_pin.sym} 1680 -500 0 0 {name=l82 lab=inn}
 C {lab_pin.sym} 1720 -470 0 0 {name=l83 lab=nd}
 C {lab_pin.sym} 1720 -500 0 0 {name=l84 lab=vss}
 T {as m9} 1840 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=M11 l=1u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -430 0 0 {name=l85 lab=nd}
 C {lab_pin.sym} 1680 -400 0 0 {name=l86 lab=refp}
 C {lab_pin.sym} 1720 -370 0 0 {name=l87 lab=nd}
 C {lab_pin.sym} 1720 -400 0 0 {name=l88 lab=vss}
 T {as m9} 1840 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -300 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -300 0 0 {name=M12 l=1u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -330 0 0 {name=l89 lab=nd}
 C {lab_pin.sym} 1680 -300 0 0 {name=l90 lab=refn}
 C {lab_pin.sym} 1720 -270 0 0 {name=l91 lab=nd}
