@@ -130,29 +130,35 @@ if {[catch {
     # clock tree alone, whose delay to each slice comes before the slice's own
     set tree [model::tree_run $header $netlist $folder]
 
-    # slices 1, 8 and 15 each on an input pair shared with four aggressor slices, which decide
-    # as the other fourteen do at its threshold (all 0 at slice 1, all 1 at slice 15, two of
-    # each at slice 8) at about their mean overdrive; the shift scaled to fourteen is the share
-    set aggressors [dict create 1 [lrepeat 4 {t8 t8}] 8 {{t4 t12} {t4 t12} {t12 t4} {t12 t4}} 15 [lrepeat 4 {t8 t8}]]
-    set aggressor_levels [dict create 1 {0 0 0 0} 8 {1 1 0 0} 15 {1 1 1 1}]
-    lassign [trim::shared_lines $header $netlist $aggressors] shared_lines shared_saved shared_sources members
-    set names $held
+    # slices 1, 8 and 15, each in a deck of its own on an input pair shared with the other
+    # fourteen slices on their own tap pairs, which decide as in the macro at its threshold;
+    # the shift is the share
+    set shared [dict create]
+    set members [dict create]
     foreach k $held {
-        lappend names {*}[dict get $members $k]
-    }
-    set shared_deck [trim::write_deck [file join $folder model_shared.sp] "vanflash model bench, slices sharing input pairs" \
-        [list {*}[trim::gear_lines $shared_lines] {*}[trim::fuse_lines $names]]]
-    trim::start $shared_deck [file join $folder model_shared.log] $shared_saved 0
-    trim::condition $corner_vdd $corner_temp
-    set shared [trim::thresholds $shared_sources $zero 2e-3 0.125e-3]
-    foreach k $held {
-        foreach slice [dict get $members $k] level [dict get $aggressor_levels $k] {
+        set pairs {}
+        set levels {}
+        foreach j {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+            if {$j != $k} {
+                lappend pairs [list t$j t[expr {16 - $j}]]
+                lappend levels [expr {$j < $k}]
+            }
+        }
+        lassign [trim::shared_lines $header $netlist [dict create $k $pairs]] shared_lines shared_saved shared_sources slice_members
+        dict set members $k [dict get $slice_members $k]
+        set names [list $k {*}[dict get $members $k]]
+        set shared_deck [trim::write_deck [file join $folder model_shared_$k.sp] "vanflash model bench, slice $k sharing its input pair" \
+            [list {*}[trim::gear_lines $shared_lines] {*}[trim::fuse_lines $names]]]
+        trim::start $shared_deck [file join $folder model_shared_$k.log] $shared_saved 0
+        trim::condition $corner_vdd $corner_temp
+        dict set shared $k [dict get [trim::thresholds $shared_sources [dict create $k [dict get $zero $k]] 2e-3 0.125e-3] $k]
+        foreach slice [dict get $members $k] level $levels {
             if {[trim::bit v(d_$slice)] != $level} {
                 error "aggressor $slice of slice $k did not decide $level at its threshold"
             }
         }
+        trim::stop
     }
-    trim::stop
 
     # mismatch samples of the same three slices at code 0 for the draws' offset sigma
     set sample_offsets [dict create]
@@ -242,7 +248,7 @@ if {[catch {
         "ladder from the ladder alone, slices 1, 8 and 15 from the held slices and the noise bench's deck" \
         "slices 2 to 7 and 9 to 14 are interpolated linearly in their distance from the centre" \
         "offset_mv is the threshold after a 0 at code 0 less the tap difference, memory_mv the threshold after a 1 less that after a 0" \
-        "share_mv is the normal-mode shift from four aggressors on the slice's input pair, scaled to the other fourteen" \
+        "share_mv is the normal-mode shift from the other fourteen slices on the slice's input pair" \
         "delay_ns is the clock tree's delay from the clk pin, from the tree alone, and the slower direction from the clock at the slice at code 0"]]
     set sigma_file [file join $folder model_sigmas.txt]
     set handle [open $sigma_file w]
@@ -285,7 +291,7 @@ foreach draw $draws {
 
 puts "note: figures named model_ or threshold_model_ and dnl_lsb are from the real-number model; the rest are from transistors"
 puts "note: offsets, steps, reaches, memory and slice delays come from slices 1, 8 and 15 held on the whole ladder without mismatch, with gear integration"
-puts "note: share is the normal-mode threshold shift of a held slice whose input pair carries four aggressor slices, deciding as the other fourteen do at its threshold, scaled by 14/4 (0.125 mV bisection)"
+puts "note: share is the normal-mode threshold shift of a held slice whose input pair carries the other fourteen slices on their own tap pairs, deciding as in the macro at its threshold (0.125 mV bisection)"
 puts "note: delays run from the clk pin at code 0 after the opposite decision, the slower direction, as the clock tree's delay in a run of the tree alone and the held slice's own from the clock at the slice"
 puts "note: noise is the noise bench's estimate from .noise, since ngspice has no periodic noise analysis"
 puts "note: thresholds are bisected to 0.25 mV after a decision of 0, in the model and in the whole quantizer at code 0 without mismatch"

@@ -138,7 +138,7 @@ Timing
 
 Trim code
    A slice's signed code is +mag when its sign bit is 1 and -mag when it is 0. One unit
-   moves the threshold by a median of 2.375 mV at the centre slice and 2.75 mV at the
+   moves the threshold by a median of 2.375 mV at the centre slice and 2.875 mV at the
    outer slices at tt (table below), and the full code reaches at least 26.5 mV either
    way at every corner. While trim_en is high the trim array adds half a unit on the side
    opposite the sign, so that the search settles on the nearest code and not the one
@@ -148,8 +148,9 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from the CI run of 21 December 2026 (``signoff run`` of
-``signoff/vanflash.toml`` and ``signoff/slice.toml`` on a clean clone of commit 47f5f9b).
-The rows that an earlier run that day (commit 1f45f2d) also held gave the same figures.
+``signoff/vanflash.toml`` and ``signoff/slice.toml`` on a clean clone of commit 4fa1f0a,
+with the kick dummies at 1.35 um), except the model rows, which come from the model bench
+at tt run by hand (``signoff sim``) after its share was taken from all fourteen other slices.
 Min and max are taken over the three corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and
 -40 C with slow passives, ff_hot at 1.32 V and 85 C with fast passives), over both
 temperature ends where a row runs at -40 and 85 C, and over the 20 fixed-seed mismatch
@@ -179,29 +180,29 @@ design's own allocations and not limits of the specification.
      - View
      - Status
    * - Clock pin to code, 10 mV overdrive, 500 MHz, opposite previous decision, slices 1, 8 and 15
-     - 0.4433
-     - 0.5947, 0.7082
+     - 0.4457
+     - 0.597, 0.7114
      - 1.1133
      - ns
      - at most 0.85
      - extracted
-     - missed at ss_cold (0.9215 at -40 C, 1.1133 at 85 C)
+     - missed at ss_cold (0.9219 at -40 C, 1.1133 at 85 C)
    * - Clock pin to code at 700 MHz (stretch)
      -
-     - 0.6063
+     - 0.6072
      -
      - ns
      - at most 0.55
      - extracted
      - missed
    * - Drawn slice alone, clk to code at 10 mV
-     - 0.3558
-     - 0.4734, 0.578
-     - 0.8861
+     - 0.3561
+     - 0.4754, 0.5802
+     - 0.8884
      - ns
      - at most 0.65 (budget)
      - extracted
-     - missed at ss_cold (0.7611 and 0.8861)
+     - missed at ss_cold (0.7625 and 0.8884)
    * - Held d or db straying by more than a fifth of the supply, repeated decisions at 10 mV
      - 0
      - 0, 0
@@ -211,45 +212,53 @@ design's own allocations and not limits of the specification.
      - extracted
      - met
    * - Input-referred noise, worst of slices 1, 8 and 15 (estimate from .noise)
-     - 0.7022
-     - 0.7022, 1.0133
-     - 1.0272
+     - 0.7044
+     - 0.7047, 0.9964
+     - 1.0156
      - mV rms
      - at most 1.5
      - schematic with extracted wiring
      - met
    * - Noise of the centre slice (stretch, estimate from .noise)
      -
-     - 0.8174
+     - 0.8031
      -
      - mV rms
      - at most 0.8
      - schematic with extracted wiring
      - missed
    * - First-stage gain at take-over, slice 8
-     - 3.78
-     - 23.53, 32.06
-     - 267.5
+     - 3.603
+     - 22.79, 33.51
+     - 271.2
      - V/V
      - at least 3 (budget)
      - schematic with extracted wiring
      - met
    * - First-stage gain at take-over, worse of slices 1 and 15
-     - 3.127
-     - 18.07, 24.83
-     - 244.8
+     - 3.119
+     - 18.47, 25.13
+     - 246.1
      - V/V
      - at least 2.5 (budget)
      - schematic with extracted wiring
      - met
-   * - Threshold error after trim, slices 1, 8 and 15
+   * - Threshold error after trim, slices 1, 8 and 15 of the trim bench's three-slice circuit
      - 0.375
-     - 1.375
-     - 2.625
+     - 1.5
+     - 2.375
      - mV
      - at most 4
      - extracted
      - met
+   * - Threshold error after trim at the whole quantizer's shared inputs, slices 1, 8 and 15 (tt)
+     - 0.875
+     - 2.375
+     - 3.625
+     - mV
+     - at most 4
+     - extracted
+     - met in 20 samples (``make whole-trim``); samples 1 to 3 in CI read 2.375 to 3.125
    * - Drift with the 27 C, 1.2 V code held over 1.08 to 1.32 V and -40 to 85 C
      - 1.531
      - 3.281
@@ -257,10 +266,10 @@ design's own allocations and not limits of the specification.
      - mV
      - at most 7
      - extracted
-     - missed in sample 11 at tt and ff_hot, met at ss_cold (6.344)
+     - missed in sample 11 at tt and ff_hot, met at ss_cold (5.906)
    * - Trim range, smaller full-code shift of either sign
      - 26.5
-     - 41.5
+     - 42.5
      - 55.5
      - mV
      - at least 20
@@ -269,7 +278,7 @@ design's own allocations and not limits of the specification.
    * - Trim cover, reach toward the untrimmed offset less that offset
      - 15.25
      - 33.75
-     - 51.25
+     - 51.75
      - mV
      - at least 0
      - extracted
@@ -283,69 +292,69 @@ design's own allocations and not limits of the specification.
      - extracted
      -
    * - Trim step, slices 1 and 15, at tt
-     - 2.375
-     - 2.75
+     - 2.125
+     - 2.875
      - 3.125
      - mV
      - at most 2.5 (budget)
      - extracted
      - missed
    * - Untrimmed offset sigma, slice 8
-     - 8.168
+     - 7.472
      - 9.134
-     - 11.89
+     - 11.93
      - mV
      - at most 5 (budget)
      - extracted
      - missed
    * - Untrimmed offset sigma, slice 1
-     - 7.110
-     - 7.955
-     - 10.36
+     - 7.426
+     - 7.994
+     - 10.41
      - mV
      - at most 5 (budget)
      - extracted
      - missed
    * - Untrimmed offset sigma, slice 15
-     - 7.708
-     - 9.076
-     - 11.41
+     - 7.230
+     - 9.118
+     - 11.40
      - mV
      - at most 5 (budget)
      - extracted
      - missed
    * - Outer thresholds at code 0 without mismatch, slices 1 and 15 alone
-     - 1.625
-     - 1.625, 1.625
+     - 1.375
+     - 1.375, 1.625
      - 2.375
      - mV
      - at most 2 (budget)
      - extracted
-     - missed at ff_hot (2.125 and 2.375)
+     - missed at ff_hot and 85 C (2.375)
    * - Outer thresholds at code 0 in the whole quantizer
-     - 1.625
-     - 1.625
-     - 2.5
+     - 1.5
+     - 1.5
+     - 2.125
      - mV
      - at most 2 (budget)
      - extracted
-     - missed at ss_cold (2.25) and ff_hot (2.5)
+     - missed at ff_hot (2.125)
    * - Normal-mode threshold against the three-slice trim bench
      - 1.0
-     - 2.5
-     - 4.5
+     - 1.0
+     - 3.5
      - mV
      - at most 1 (budget)
      - extracted
-     - missed at tt and ff_hot
+     - missed at ff_hot
    * - Normal-mode threshold error after the whole quantizer's own search
-     - 0.875
-     - 3.25
-     - 7.0
+     - 1.875
+     - 2.25
+     - 5.625
      - mV
      - at most 1 (budget)
      - extracted
-     - missed at tt and ff_hot
+     - missed at every corner
    * - Staircase, wrong codes and bubbles
      - 0
      - 0
@@ -364,32 +373,32 @@ design's own allocations and not limits of the specification.
      - met
    * - Power at 500 MS/s, with the ladder current (tt only)
      -
-     - 7.274
+     - 7.339
      -
      - mW
      - at most 6.5
      - extracted
      - missed
    * - Input error at a rising edge, four-code steps (tt and ss_cold)
-     - 1.058
-     - 1.058
-     - 2.154
+     - 1.238
+     - 1.238
+     - 2.54
      - mV
      - at most 1 (budget)
      - extracted
      - missed
    * - Boosted mux gate, three-slice trim bench over supply and temperature
-     - 1.5972
-     - 1.5996
-     - 1.6022
+     - 1.5981
+     - 1.6017
+     - 1.6075
      - V
      - at most 1.65
      - extracted
      - met
    * - Boosted mux gate, whole quantizer during the staircase
-     - 1.3172
-     - 1.469
-     - 1.6065
+     - 1.3239
+     - 1.4724
+     - 1.6128
      - V
      - at most 1.65
      - extracted
@@ -403,17 +412,17 @@ design's own allocations and not limits of the specification.
      - schematic (ladder alone)
      - met
    * - Model thresholds against the transistors, slices 1, 8 and 15 (tt)
-     - 1.0
-     - 1.0
-     - 1.0
+     - 1.25
+     - 1.25
+     - 1.25
      - mV
      - at most 2
      - model and extracted
      - met
    * - DNL after trim over mismatch (stretch, tt)
-     - 0.094
-     - 0.094
-     - 0.094
+     - 0.0875
+     - 0.0875
+     - 0.0875
      - LSB
      - none
      - model
@@ -461,7 +470,9 @@ design's own allocations and not limits of the specification.
 
 The model row bisects slices 1, 8 and 15 to 0.25 mV in the model, whose parameters come
 from block runs at the same corner, and in the whole quantizer in transistors. Run by hand
-at ss_cold and ff_hot (``signoff sim``), the same bench read 2.0 and 1.0 mV. DNL is the
+at ss_cold and ff_hot (``signoff sim``) with the kick dummies at 1 um and the share taken
+from four aggressor slices, the same bench read 2.0 and 1.0 mV; it has not been run there
+since. DNL is the
 worst over 200 mismatch draws in the model, each trimmed by the search running on the model.
 The logic bench counts its failed checks. It also prints the spread of the trimmed
 threshold under 1.0272 mV rms of decision noise, 0.942 mV rms, as a listed miss against
@@ -474,15 +485,22 @@ bisects each threshold at the fused code. It injects no noise, because in trim m
 signal pair and the tap pair share their nodes and any noise from the bench cancels. The
 threshold error is the worse of the thresholds found after a decision of 0 and after a
 decision of 1. The trim step is the shift from code 0 to code 1, printed only at tt.
-The offset figures below are drawn from the same runs.
+The offset figures below are drawn from the same runs. Each slice of the trim bench has an
+input pair of its own, so its threshold error leaves out the kick that the other fourteen
+slices put on the shared vinp and vinn. The whole-trim bench measures the same row as the
+product is used: the whole quantizer trimmed by its own logic at 27 C and 1.2 V, the found
+codes fused and trim_en low, and slices 1, 8 and 15 bisected at the shared inputs through
+100 ohm each, after a 0 and after a 1. CI runs mismatch samples 1 to 3 at tt, and
+``make whole-trim`` the specification's 20 (run by hand on 21 December 2026).
 
 .. image:: datasheet_offset.png
 
 The plot shows each sample's threshold of slices 1, 8 and 15 less (k - 8) x 40 mV, at
 code 0 before trim and at the fused code after it (the threshold after a decision of 0).
-Before trim the sample sigma is 7.95 to 9.13 mV at tt, 7.11 to 8.17 mV at ss_cold and
-10.36 to 11.89 mV at ff_hot, with single offsets up to 28.25 mV. After trim the largest
-deviation is 2.12 mV at tt, 2.38 mV at ss_cold and 2.12 mV at ff_hot.
+Before trim the sample sigma is 7.99 to 9.13 mV at tt, 7.23 to 7.47 mV at ss_cold and
+10.41 to 11.93 mV at ff_hot, with single offsets up to 28.25 mV. After trim the largest
+deviation is 2.12 mV at every corner. These are the trim bench's three slices, each with an
+input pair of its own.
 
 The staircase bench steps the whole quantizer through the sixteen code centres from -300
 to +300 mV, four cycles each at 500 MS/s, and the plot below shows the code read
@@ -501,7 +519,8 @@ absent.
 .. image:: datasheet_delay.png
 
 The delay plot was made from ``signoff sim signoff/vanflash.toml model --corner
-tt,ss_cold,ff_hot`` on 21 December 2026, with the extracted slices held on the whole
+tt,ss_cold,ff_hot`` on 21 December 2026 with the kick dummies at 1 um (not run again since
+they were widened), with the extracted slices held on the whole
 ladder, each corner at its own supply and temperature (ss_cold at -40 C, ff_hot at 85 C).
 Each point is the slower of the rising and falling decision at code 0 after the opposite
 decision, plus the clock tree's own delay from a run of the tree alone. The full codes and

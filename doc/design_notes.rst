@@ -673,7 +673,10 @@ Threshold error after the search, in the whole quantizer
    ideal in the three-slice circuit as well, so that miss is the slice's own normal-mode error
    at code 0. The whole-trim bench read 2.625 to 3.375 mV (1.25 um), 2.375 to 3.125 mV
    (1.35 um) and 1.875 to 2.625 mV (1.5 um) in samples 1 to 3. The dummies are drawn at
-   1.35 um, the widest that keeps the mode shift at ss_cold within its 1 mV. With them the
+   1.35 um, the widest that keeps the mode shift at ss_cold within its 1 mV. Over the
+   specification's 20 samples the whole-trim bench then read 0.875 to 3.625 mV, at most at
+   sample 4 (``signoff sim ... whole_trim --samples 20``, as ``make whole-trim`` runs it,
+   on a copy with the same drawing). With them the
    kickback bench reads a shift of 1.0 and 3.5 mV and a mode error of 2.25 and 5.625 mV at tt
    and ff_hot, against 2.5 and 4.5 mV and 3.25 and 7.0 mV at 1 um, and the outer thresholds
    within 1.5, 1.875 and 2.125 mV of +-280 mV at tt, ss_cold and ff_hot (``signoff sim ...
@@ -1940,6 +1943,18 @@ Thresholds against the whole quantizer
    scaling turns the 0.125 and 0.25 mV bisections into about 0.4 mV a step, and the share of
    slice 8 lies within that. A bisection of the held slices to 0.0625 mV stopped on a time
    step too small with gear integration, so they stay at 0.25 mV.
+
+Share from four aggressors after the dummies were widened
+   With the kick dummies at 1.35 um the CI run of 4fa1f0a read an agreement of 3.5 mV at
+   tt. The shares from four aggressors scaled by 14/4 were -1.09, 0.66 and +2.84 mV at
+   slices 1, 8 and 15, so the model put slice 15 at 281.1 mV where the whole quantizer
+   tripped at 277.6 mV. The dummies now cancel most of the edge charge of fifteen slices on
+   one line, and what remains on a line with five slices and a third of the gate load is
+   neither a third of it nor of the same sign. Each of slices 1, 8 and 15 now sits in a deck
+   of its own, on an input pair shared with the other fourteen slices on their own tap
+   pairs, and its shift is the share without scaling: 0.69, 0.31 and 0.56 mV, with an
+   agreement of 1.25 mV and a DNL of 0.0875 LSB (``signoff sim ... model``, tt). The three
+   shared decks take about 3.5 minutes of the bench's 10.4 (one run beside others on the machine).
 
 DNL over mismatch
    Two hundred draws in the model, each with the sampled offset sigma, trimmed by the search

@@ -37,44 +37,48 @@ extracted netlist in all fifteen places, with the macro's wires, wells and clock
 estimated loads in `spice/vanflash.spice`. The noise bench holds dip and din by sources, so it
 simulates the comparator, trim array and latch schematics with the drawn slice's extracted
 wiring per net lumped to ground. CI means `signoff run` in the CI run on a clean clone of
-47f5f9b on 21 December 2026 (`.ci/run`), on the second drawing of the slice. It ended in
-SIGNOFF OPEN for both the slice and the macro, and every figure that the earlier clean-clone
-run of that day (on 1f45f2d) also gave came out the same. Rows not met stand in
+4fa1f0a on 21 December 2026 (`.ci/run`), with the kick dummies at 1.35 um. It ended in
+SIGNOFF OPEN for the slice and SIGNOFF FAIL for the macro, because the model row read 3.5 mV
+against 2 mV; the model bench now takes each slice's share of the kick from all fourteen
+other slices on its input pair (design notes, Model), and the model row gives the figure of
+that bench at tt by hand (`signoff sim`). Rows not met stand in
 `signoff/pending` with their attempts, and the design notes hold the causes. signoff's own
 tables (`spec/table.md`, `spec/values.csv`) label the macro's figures "schematic" although
 its runs simulate the extracted slice, so the view is given here row by row.
 
 | Row | Limit | Worst figure | View | Run | Status |
 |---|---|---|---|---|---|
-| Clock pin to code at 10 mV, 500 MHz | at most 0.85 ns | 1.1133 ns (ss_cold, 85 C) | extracted | CI | open, met at tt (0.7082 ns) and ff_hot (0.5981 ns) |
+| Clock pin to code at 10 mV, 500 MHz | at most 0.85 ns | 1.1133 ns (ss_cold, 85 C) | extracted | CI | open, met at tt (0.7114 ns) and ff_hot (0.6017 ns) |
 | Hold of the latched code | 0 cycles | 0 cycles (every corner) | extracted | CI | met |
-| Input-referred noise (estimate from .noise) | at most 1.5 mV rms | 1.0272 mV rms (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
-| First-stage gain at take-over, slice 8 | at least 3 V/V | 3.78 V/V (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
-| First-stage gain at take-over, slices 1 and 15 | at least 2.5 V/V | 3.127 V/V (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
-| Threshold error after trim, 20 samples | at most 4 mV | 2.625 mV (ss_cold, sample 16) | extracted | CI | met |
-| Drift, 20 samples | at most 7 mV | 7.656 mV (tt and ff_hot, sample 11) | extracted | CI | open, met at ss_cold (6.344 mV) |
-| Trim range, 20 samples | at least 20 mV | 26.5 mV (ss_cold, sample 2) | extracted | CI | met |
-| Trim cover, 20 samples | at least 0 mV | 15.25 mV (ss_cold, sample 4) | extracted | CI | met |
-| Untrimmed offset sigma, slice 8, 20 samples | at most 5 mV | 11.89 mV (ff_hot) | extracted | CI | open |
-| Untrimmed offset sigma, slice 1 | at most 5 mV | 10.36 mV (ff_hot) | extracted | CI | open |
-| Untrimmed offset sigma, slice 15 | at most 5 mV | 11.41 mV (ff_hot) | extracted | CI | open |
+| Input-referred noise (estimate from .noise) | at most 1.5 mV rms | 1.0156 mV rms (ss_cold, 85 C) | schematic with extracted wiring | CI | met |
+| First-stage gain at take-over, slice 8 | at least 3 V/V | 3.603 V/V (ss_cold, -40 C) | schematic with extracted wiring | CI | met |
+| First-stage gain at take-over, slices 1 and 15 | at least 2.5 V/V | 3.119 V/V (ss_cold, -40 C) | schematic with extracted wiring | CI | met |
+| Threshold error after trim, trim bench's three slices, 20 samples | at most 4 mV | 2.375 mV (tt, sample 10) | extracted | CI | met |
+| Threshold error after trim at the whole quantizer's shared inputs, samples 1 to 3 | at most 4 mV | 3.125 mV (tt, sample 3) | extracted | CI | met |
+| The same over the specification's 20 samples (`make whole-trim`) | at most 4 mV | 3.625 mV (tt, sample 4) | extracted | signoff sim | met, 20 values from 0.875 to 3.625 mV |
+| Drift, 20 samples | at most 7 mV | 7.656 mV (tt and ff_hot, sample 11) | extracted | CI | open, met at ss_cold (5.906 mV) |
+| Trim range, 20 samples | at least 20 mV | 26.5 mV (ss_cold, sample 11) | extracted | CI | met |
+| Trim cover, 20 samples | at least 0 mV | 15.25 mV (ss_cold, sample 7) | extracted | CI | met |
+| Untrimmed offset sigma, slice 8, 20 samples | at most 5 mV | 11.93 mV (ff_hot) | extracted | CI | open |
+| Untrimmed offset sigma, slice 1 | at most 5 mV | 10.41 mV (ff_hot) | extracted | CI | open |
+| Untrimmed offset sigma, slice 15 | at most 5 mV | 11.40 mV (ff_hot) | extracted | CI | open |
 | Staircase, wrong codes | 0 | 15 codes (ss_cold) | extracted | CI | open, met at tt and ff_hot |
 | Conversion, wrong codes | 0 | 0 codes (tt) | extracted | CI | met |
-| Power at 500 MS/s | at most 6.5 mW | 7.2737 mW (tt) | extracted | CI | open (7.667 mW on the first drawing) |
-| Input error at a rising edge (design review R4) | at most 1 mV | 2.154 mV (ss_cold) | extracted | CI | open, 1.058 mV at tt |
-| Normal-mode shift against the three-slice bench (R3) | at most 1 mV | 4.5 mV (ff_hot) | extracted | CI | open |
-| Normal-mode threshold error after trim (R3) | at most 1 mV | 7.0 mV (ff_hot) | extracted | CI | open |
-| Outer thresholds at code 0 against +-280 mV (V8) | at most 2 mV | 2.5 mV (ff_hot) | extracted | CI | open |
-| Outer thresholds in the delay bench (V8) | at most 2 mV | 2.375 mV (ff_hot, 85 C) | extracted | CI | open, met at tt (1.625 mV) and ss_cold (1.875 mV) |
-| Gate boost, three slices and whole quantizer | at most 1.65 V | 1.6065 V (ff_hot, staircase) | extracted | CI | met |
+| Power at 500 MS/s | at most 6.5 mW | 7.3391 mW (tt) | extracted | CI | open (7.667 mW on the first drawing) |
+| Input error at a rising edge (design review R4) | at most 1 mV | 2.54 mV (ss_cold) | extracted | CI | open, 1.238 mV at tt |
+| Normal-mode shift against the three-slice bench (R3) | at most 1 mV | 3.5 mV (ff_hot) | extracted | CI | open, met at tt and ss_cold (1.0 mV) |
+| Normal-mode threshold error after trim (R3) | at most 1 mV | 5.625 mV (ff_hot) | extracted | CI | open, 2.25 mV at tt and 1.875 mV at ss_cold (0.875 mV there with the kick dummies at 1 um) |
+| Outer thresholds at code 0 against +-280 mV (V8) | at most 2 mV | 2.125 mV (ff_hot) | extracted | CI | open, met at tt (1.5 mV) and ss_cold (1.875 mV) |
+| Outer thresholds in the delay bench (V8) | at most 2 mV | 2.375 mV (ff_hot, 85 C) | extracted | CI | open, met at tt (1.625 mV), ss_cold (1.875 mV) and ff_hot at -40 C (1.875 mV) |
+| Gate boost, three slices and whole quantizer | at most 1.65 V | 1.6128 V (ff_hot, staircase) | extracted | CI | met |
 | Ladder span error (R1) | at most 0.5 mV | 0.4687 mV (ff_hot) | schematic (ladder alone) | CI | met |
-| Noise at the centre slice (stretch) | at most 0.8 mV rms | 0.8174 mV rms (tt) | schematic with extracted wiring | CI | missed |
-| Clock pin to code at 700 MHz (stretch) | at most 0.55 ns | 0.6063 ns (tt) | extracted | CI | missed |
+| Noise at the centre slice (stretch) | at most 0.8 mV rms | 0.8031 mV rms (tt) | schematic with extracted wiring | CI | missed |
+| Clock pin to code at 700 MHz (stretch) | at most 0.55 ns | 0.6072 ns (tt) | extracted | CI | missed |
 
 | Row | Limit | Figure | View | Run | Status |
 |---|---|---|---|---|---|
-| Model thresholds against the whole quantizer, slices 1, 8 and 15 | at most 2 mV | 1.0 mV (tt) | model against extracted | CI | met |
-| DNL after trim over 200 mismatch draws (stretch) | reported | 0.094 LSB (tt) | model | CI | reported |
+| Model thresholds against the whole quantizer, slices 1, 8 and 15 | at most 2 mV | 1.25 mV (tt) | model against extracted | signoff sim | met (3.5 mV in the CI run of 4fa1f0a, before the share was taken from fourteen slices) |
+| DNL after trim over 200 mismatch draws (stretch) | reported | 0.0875 LSB (tt) | model | CI | reported |
 | Logic bench failures (R2, R6, R7, fuse passthrough) | 0 checks | 0 | model with the RTL | CI | met, with one listed miss (below) |
 | Unknown outputs after reset | 0 | 0 | RTL | CI | met |
 | Route violations, stock flow | 0 markers | 0 | routed | CI | met |
@@ -83,8 +87,10 @@ its runs simulate the extracted slice, so the view is given here row by row.
 
 The model bench takes every parameter of the model from block runs at the corner and
 compares the model's thresholds with the whole quantizer's in transistors. Run at the other
-two corners by hand (`signoff sim`), it read 2.0 mV at ss_cold and 1.0 mV at ff_hot, and a
-DNL of 0.163 and 0.131 LSB. The logic bench judges the vote under 1.0272 mV rms of noise by
+two corners by hand (`signoff sim`) with the kick dummies at 1 um and the share taken from
+four aggressor slices, it read 2.0 mV at ss_cold and 1.0 mV at ff_hot, and a DNL of 0.163
+and 0.131 LSB; it has not been run there since. The whole-trim bench runs samples 1 to 3 in
+CI; over the specification's 20 samples (`make whole-trim`, 21 December) it read 0.875 to 3.625 mV, at most at sample 4, against 4 mV. The logic bench judges the vote under 1.0272 mV rms of noise by
 its own transition, 0.483 mV against 0.5 mV. The spread of the trimmed threshold over the
 same noise, 0.942 mV rms against the same 0.5 mV, is printed as a listed miss and stands in
 `signoff/pending` (design notes, Trim logic). The planted tap pair at three quarters of the
@@ -99,7 +105,7 @@ The drawn slice (`signoff/slice.toml`, CI run above):
 | size | 27.5 um by 115.3 um (3156 um2) |
 | DRC, LVS | 0 errors; match, 97 devices and 16 ports |
 | extracted wiring | 515 fF in all; dip and din 20.3 and 20.4 fF, outp and outn 15.2 and 14.6 fF, clk and clkb 9.3 and 20.0 fF |
-| slice delay from clk at 10 mV, limit 0.65 ns | 0.578 ns at tt, 0.5014 ns at ff_hot, 0.8861 ns at ss_cold and 85 C (open) |
+| slice delay from clk at 10 mV, limit 0.65 ns | 0.5802 ns at tt, 0.5032 ns at ff_hot, 0.8884 ns at ss_cold and 85 C (open) |
 | planted faults | a quad finger on the wrong drain fails LVS (caught); the latch tail at a tenth moves the delay row to 1.057 ns at ss_cold and 85 C, four of six figures over the limit against two without it, not counted while the row is open |
 
 ![slice layout](doc/slice_layout.png)
@@ -117,7 +123,9 @@ On a machine with the tools below:
     make          # netlists every schematic, draws the slice, builds the cosimulation library, converts at typical
     make test     # the unit tests, then signoff run on signoff/slice.toml and signoff/vanflash.toml
 
-`make kickback` runs the whole-quantizer trim bench at tt (design review R3),
+`make kickback` runs the whole-quantizer trim bench at tt (design review R3), `make
+whole-trim` the whole quantizer's threshold error after its own search over the
+specification's 20 samples at tt,
 `make conversion-ss-cold` the conversion bench at ss_cold (R4), `make layout-plot` redraws the
 slice's picture, and `make crossed` runs each block's shortest bench at the crossed corners of
 `corners/crossed.toml`. `make model`, `make logic` and `make flow` run the model, logic and
@@ -149,18 +157,21 @@ each, and the Makefile checks the order of the generated port list.
 
 ## CI cost
 
-The whole `.ci/run` on a clean clone of 47f5f9b on this machine (8 cores) on 21 December 2026
-took 88 minutes and 516 core-minutes (user and system time of the run), against the 200
-core-minute budget, so the cost stands in `signoff/pending`. About its last 20 minutes shared the
-machine with other runs of up to four simulations, which lengthened the wall time but not
-the core-minutes. The run before the model, logic and flow benches took 417 core-minutes.
-The table gives each bench's time from its run folders (the time from a run's first file to
-its last, eight runs sharing the cores):
+The whole `.ci/run` on a clean clone of 4fa1f0a on this machine (8 cores) on 21 December 2026
+took 70 minutes and 359 core-minutes (user and system time of the run), against the 200
+core-minute budget, so the cost stands in `signoff/pending`. It shared the machine with a
+20-sample whole-trim run of three simulations, which lengthened the wall time but not the
+core-minutes. The clean-clone run of 47f5f9b in an earlier session, without the whole-trim
+bench, took 516 core-minutes, read the same way; why the two differ so much was not looked
+into. The table gives each bench's time from its run folders (the time from a run's first
+file to its last, eight runs sharing the cores), from the run of 47f5f9b unless a row says
+otherwise:
 
 | Bench | Runs at tt, ss_cold, ff_hot | Minutes a run | Minutes a CI run |
 |---|---|---|---|
 | trim | 20, 20, 20 | 3.6 to 8.1 | 311 |
-| kickback | 1, 1, 1 | 22 to 25 | 69 |
+| kickback | 1, 1, 1 | 22 to 25 (17 to 19 in the run of 4fa1f0a) | 69 |
+| whole_trim (run of 4fa1f0a) | 3 samples, 0, 0 | 14 to 15 | 44 |
 | staircase | 1, 1, 1 | about 9.5 | 28 |
 | delay | 3, 2, 2 | 2 to 5 | 27 |
 | conversion | 1, 1, 0 | about 10 | 20 |
