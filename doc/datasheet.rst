@@ -670,7 +670,8 @@ on the shared input pair and delay against overdrive, and the ladder's tap volta
 The parameters are read at time 0 from the file named by ``+model_parameters=PATH``, one
 ``name value`` pair a line, with ``#`` starting a comment. The model bench measures them at
 a corner from block runs (the ladder alone, slices 1, 8 and 15 held on the whole ladder,
-those slices sharing an input pair with aggressor slices, and the clock tree alone; the
+each of those slices sharing an input pair with the other fourteen slices on their own tap
+pairs, and the clock tree alone; the
 slices between are interpolated in their distance from the centre) and writes the file
 into its run folder, so a loop simulation at that corner takes the file from there. A
 missing file, a missing or unknown name or a value that is not a number ends the run with

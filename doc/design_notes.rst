@@ -676,9 +676,8 @@ Threshold error after the search, in the whole quantizer
    1.35 um, the widest that keeps the mode shift at ss_cold within its 1 mV. Over the
    specification's 20 samples the whole-trim bench then read 0.875 to 3.625 mV, at most at
    sample 4 (``signoff sim ... whole_trim --samples 20``, as ``make whole-trim`` runs it,
-   on a copy with the same drawing). With them the
-   kickback bench reads a shift of 1.0 and 3.5 mV and a mode error of 2.25 and 5.625 mV at tt
-   and ff_hot, against 2.5 and 4.5 mV and 3.25 and 7.0 mV at 1 um, and the outer thresholds
+   on a copy with the same drawing). With them the kickback bench reads a shift of 1.0 and
+   3.5 mV and a mode error of 2.25 and 5.625 mV at tt and ff_hot, against 2.5 and 4.5 mV and 3.25 and 7.0 mV at 1 um, and the outer thresholds
    within 1.5, 1.875 and 2.125 mV of +-280 mV at tt, ss_cold and ff_hot (``signoff sim ...
    kickback``, each corner). At ff_hot, 1.32 V and 85 C, slices 1 and 15 still sit +2.375 and
    -5.625 mV from their ideal after the search, so the edge charge that the dummies cancel at
@@ -1933,16 +1932,16 @@ Thresholds against the whole quantizer
    shared lines sit at 0.56 and 0.84 V and the others' kick depends on that level as well
    (Tap pairs kicked unlike the signal pairs).
 
-   The model now has a share per slice (``share_mv``), a normal-mode threshold shift from
-   the other slices on the input pair. The bench measures it on slices 1, 8 and 15, each on
-   an input pair shared with four aggressor slices that decide as the other fourteen do at
-   that threshold (all 0 at slice 1, all 1 at slice 15, two of each at slice 8) at about
-   their mean overdrive, and scales the shift by 14/4. The shares read 1.53, 0.66 and
-   -0.66 mV, and the agreement is 1.0 mV at tt (``signoff sim ... model``, tt). Trim mode
-   ties each slice to its own taps, so the share stays out of the search. Note that the
-   scaling turns the 0.125 and 0.25 mV bisections into about 0.4 mV a step, and the share of
-   slice 8 lies within that. A bisection of the held slices to 0.0625 mV stopped on a time
-   step too small with gear integration, so they stay at 0.25 mV.
+   The model then got a share per slice (``share_mv``), a normal-mode threshold shift from
+   the other slices on the input pair. The bench first measured it on slices 1, 8 and 15,
+   each on an input pair shared with four aggressor slices that decided as the other
+   fourteen do at that threshold (all 0 at slice 1, all 1 at slice 15, two of each at
+   slice 8) at about their mean overdrive, and scaled the shift by 14/4. With the kick
+   dummies at 1 um the shares read 1.53, 0.66 and -0.66 mV, and the agreement was 1.0 mV at
+   tt (``signoff sim ... model``, tt); the next note gives the present way. Trim mode ties
+   each slice to its own taps, so the share stays out of the search. A bisection of the
+   held slices to 0.0625 mV stopped on a time step too small with gear integration, so they
+   stay at 0.25 mV.
 
 Share from four aggressors after the dummies were widened
    With the kick dummies at 1.35 um the CI run of 4fa1f0a read an agreement of 3.5 mV at
