@@ -149,8 +149,9 @@ Electrical characteristics
 
 Every figure comes from the CI run of 21 December 2026 (``signoff run`` of
 ``signoff/vanflash.toml`` and ``signoff/slice.toml`` on a clean clone of commit 4fa1f0a,
-with the kick dummies at 1.35 um), except the model rows, which come from the model bench
-at tt run by hand (``signoff sim``) after its share was taken from all fourteen other slices.
+with the kick dummies at 1.35 um), except the model rows, which come from the CI run of
+commit b522c9a, after the model bench's share was taken from all fourteen other slices;
+every other figure of that run was the same.
 Min and max are taken over the three corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and
 -40 C with slow passives, ff_hot at 1.32 V and 85 C with fast passives), over both
 temperature ends where a row runs at -40 and 85 C, and over the 20 fixed-seed mismatch

@@ -40,8 +40,9 @@ wiring per net lumped to ground. CI means `signoff run` in the CI run on a clean
 4fa1f0a on 21 December 2026 (`.ci/run`), with the kick dummies at 1.35 um. It ended in
 SIGNOFF OPEN for the slice and SIGNOFF FAIL for the macro, because the model row read 3.5 mV
 against 2 mV; the model bench now takes each slice's share of the kick from all fourteen
-other slices on its input pair (design notes, Model), and the model row gives the figure of
-that bench at tt by hand (`signoff sim`). Rows not met stand in
+other slices on its input pair (design notes, Model), and the model and DNL rows give the
+figures of the CI run of b522c9a, which ended in SIGNOFF OPEN for both with every other
+figure the same. Rows not met stand in
 `signoff/pending` with their attempts, and the design notes hold the causes. signoff's own
 tables (`spec/table.md`, `spec/values.csv`) label the macro's figures "schematic" although
 its runs simulate the extracted slice, so the view is given here row by row.
@@ -77,7 +78,7 @@ its runs simulate the extracted slice, so the view is given here row by row.
 
 | Row | Limit | Figure | View | Run | Status |
 |---|---|---|---|---|---|
-| Model thresholds against the whole quantizer, slices 1, 8 and 15 | at most 2 mV | 1.25 mV (tt) | model against extracted | signoff sim | met (3.5 mV in the CI run of 4fa1f0a, before the share was taken from fourteen slices) |
+| Model thresholds against the whole quantizer, slices 1, 8 and 15 | at most 2 mV | 1.25 mV (tt) | model against extracted | CI of b522c9a | met (3.5 mV in the CI run of 4fa1f0a, before the share was taken from fourteen slices) |
 | DNL after trim over 200 mismatch draws (stretch) | reported | 0.0875 LSB (tt) | model | CI | reported |
 | Logic bench failures (R2, R6, R7, fuse passthrough) | 0 checks | 0 | model with the RTL | CI | met, with one listed miss (below) |
 | Unknown outputs after reset | 0 | 0 | RTL | CI | met |
@@ -157,13 +158,14 @@ each, and the Makefile checks the order of the generated port list.
 
 ## CI cost
 
-The whole `.ci/run` on a clean clone of 4fa1f0a on this machine (8 cores) on 21 December 2026
-took 70 minutes and 359 core-minutes (user and system time of the run), against the 200
-core-minute budget, so the cost stands in `signoff/pending`. It shared the machine with a
-20-sample whole-trim run of three simulations, which lengthened the wall time but not the
-core-minutes. The clean-clone run of 47f5f9b in an earlier session, without the whole-trim
-bench, took 516 core-minutes, read the same way; why the two differ so much was not looked
-into. The table gives each bench's time from its run folders (the time from a run's first
+The whole `.ci/run` on a clean clone of b522c9a on this machine (8 cores) on 21 December 2026,
+alone on the machine, took 35 minutes and 221 core-minutes (user and system time of the
+run), against the 200 core-minute budget, so the cost stands in `signoff/pending`. It ended
+in SIGNOFF OPEN for the slice and the macro, with the model row at 1.25 mV; every other
+figure equalled that of the run of 4fa1f0a, which shared the machine with a 20-sample
+whole-trim run of three simulations and took 70 minutes and 359 core-minutes. The run of
+47f5f9b in an earlier session, without the whole-trim bench, took 516 core-minutes, read the
+same way. The table gives each bench's time from its run folders (the time from a run's first
 file to its last, eight runs sharing the cores), from the run of 47f5f9b unless a row says
 otherwise:
 
