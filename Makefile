@@ -57,7 +57,8 @@ kickback: build
 	signoff sim $(CONFIG) kickback --corner tt
 
 # the whole quantizer's threshold error after its own search over the specification's 20
-# mismatch samples at 27 C and 1.2 V; CI runs the first three. Hours of CPU, so outside CI
+# mismatch samples at 27 C and 1.2 V; CI runs the first three. About 5 hours of CPU (14 to 15
+# minutes a sample in the CI run of 4fa1f0a), so outside CI
 whole-trim: build
 	signoff sim $(CONFIG) whole_trim --corner tt --samples 20 --out build/whole_trim
 
